@@ -1,0 +1,45 @@
+Romvane inter-stage conjugate match: driver output against network input
+.include benches/harness.sp
+.include cells/romvane_pa.sp
+.param vsplit=0
+
+* SUPPLIES
+V1 vs1 0 {vdd}
+L1 vs1 vs1_r 0.5n
+R1 vs1_r vcc1 0.2
+V2 vs2 0 {vdd+vsplit}
+L2 vs2 vs2_r 0.5n
+R2 vs2_r vcc2 0.2
+VL vddl 0 {vddl}
+VG vgen 0 {vgen}
+
+* ENABLE AND REFERENCES
+VEN en_src 0 {vddl}
+REN en_src en 100
+VGB gate_b 0 0
+XG1 iref1 gate_b vgen 0 iref_gen iset=0.58m
+XG2 iref2 gate_b vgen 0 iref_gen iset=0.65m
+
+* RF PORTS AND TEST CURRENTS
+* The core is opened at the inter-stage wire. A test current into each side
+* in turn gives the impedance there, with the input and output in 50 ohm.
+RIN rfin 0 50
+RLOAD rfout 0 50
+IDRV 0 drv_out dc 0 ac 1
+INET 0 st2_in dc 0 ac 0
+
+X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 drv_out st2_in 0 romvane_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 33 20e9 28e9
+let zd = v(drv_out)
+alter INET ac = 1
+alter IDRV ac = 0
+ac lin 33 20e9 28e9
+let zn = v(st2_in)
+let zd = ac1.zd
+wrdata interstage.dat zd zn
+.endc
+.end

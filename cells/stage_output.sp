@@ -1,0 +1,56 @@
+.subckt stage_output in bias cb out trap otap rfout feed vce_gnd byp_gnd vss
+
+* INTER-STAGE NETWORK
+XCis in bias cap_cmim w=15.6u l=15.6u                $ 367 fF series arm of the conjugate match into the CE bases
+XRsh bias shunt vss rppd w=40u l=0.5u                 $ 5 ohm shunt takes part of the drive: sets S21 near 19 dB and damps the CE base
+XCsh shunt byp_gnd cap_cmim w=36u l=36u              $ 2 pF keeps the shunt off the bias at DC
+
+* CE ARRAY
+XQce1 mid bias vce_gnd vss npn13G2 Nx=4     $ 10 x Nx=4: 26 mA at 0.65 mA per emitter, near peak fT
+XQce2 mid bias vce_gnd vss npn13G2 Nx=4
+XQce3 mid bias vce_gnd vss npn13G2 Nx=4
+XQce4 mid bias vce_gnd vss npn13G2 Nx=4
+XQce5 mid bias vce_gnd vss npn13G2 Nx=4
+XQce6 mid bias vce_gnd vss npn13G2 Nx=4
+XQce7 mid bias vce_gnd vss npn13G2 Nx=4
+XQce8 mid bias vce_gnd vss npn13G2 Nx=4
+XQce9 mid bias vce_gnd vss npn13G2 Nx=4
+XQce10 mid bias vce_gnd vss npn13G2 Nx=4
+
+* CB ARRAY WITH SPLIT BYPASS
+XQcb1 out cb mid vss npn13G2 Nx=4          $ same units as the CE array
+XQcb2 out cb mid vss npn13G2 Nx=4
+XQcb3 out cb mid vss npn13G2 Nx=4
+XQcb4 out cb mid vss npn13G2 Nx=4
+XQcb5 out cb mid vss npn13G2 Nx=4
+XQcb6 out cb mid vss npn13G2 Nx=4
+XQcb7 out cb mid vss npn13G2 Nx=4
+XQcb8 out cb mid vss npn13G2 Nx=4
+XQcb9 out cb mid vss npn13G2 Nx=4
+XQcb10 out cb mid vss npn13G2 Nx=4
+XCcb1 cb byp_gnd cap_cmim w=26u l=26u       $ 1 pF per CB device, placed against it for a short loop
+XCcb2 cb byp_gnd cap_cmim w=26u l=26u
+XCcb3 cb byp_gnd cap_cmim w=26u l=26u
+XCcb4 cb byp_gnd cap_cmim w=26u l=26u
+XCcb5 cb byp_gnd cap_cmim w=26u l=26u
+XCcb6 cb byp_gnd cap_cmim w=26u l=26u
+XCcb7 cb byp_gnd cap_cmim w=26u l=26u
+XCcb8 cb byp_gnd cap_cmim w=26u l=26u
+XCcb9 cb byp_gnd cap_cmim w=26u l=26u
+XCcb10 cb byp_gnd cap_cmim w=26u l=26u
+
+* OUTPUT NETWORK
+XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
+XCop rfout vss cap_cmim w=11u l=11u                  $ 184 fF shunt arm turns 50 ohm into the 20 ohm load line
+XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
+
+* SUPPLY BYPASS
+XCf1 feed byp_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
+XCf2 feed byp_gnd cap_cmim w=58u l=58u
+XCf3 feed byp_gnd cap_cmim w=58u l=58u
+XCf4 feed byp_gnd cap_cmim w=58u l=58u
+
+* FEED DAMPER
+XCdp feed damp cap_cmim w=82u l=82u                   $ 10 pF, larger than the bypass so the damper takes the feed resonance
+XRdp damp byp_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
+.ends stage_output

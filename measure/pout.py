@@ -1,0 +1,105 @@
+import argparse
+import sys
+
+import numpy as np
+
+from measure import cli
+from measure.waveform import require_span, rising_crossing
+from measure.wrdata import MeasureError
+
+LOAD_OHM = 50.0
+POINTS_PER_CYCLE = 128
+
+# Linear interpolation between the simulator's points loses sinc^2(f/fs) of the
+# amplitude, 0.07 dB at 20 points a cycle, so a coarser record is refused.
+MIN_SAMPLES_PER_CYCLE = 20
+
+
+def fundamental_amplitude(time, values, freq, start, cycles):
+    """Peak amplitude at freq from a single-bin DFT over whole cycles from start."""
+    stop = start + cycles / freq
+    require_span(time, start, stop, f"the {cycles}-cycle window")
+
+    samples = np.count_nonzero((time >= start) & (time <= stop))
+    if samples < MIN_SAMPLES_PER_CYCLE * cycles:
+        raise MeasureError(
+            f"only {samples} samples in {cycles} cycles, at least {MIN_SAMPLES_PER_CYCLE} a cycle are needed"
+        )
+
+    # Uniform resampling
+    points = POINTS_PER_CYCLE * cycles
+    grid = start + np.arange(points) / (POINTS_PER_CYCLE * freq)
+    uniform = np.interp(grid, time, values)
+
+    return np.abs(2 / points * np.sum(uniform * np.exp(-2j * np.pi * freq * grid)))
+
+
+def power_watt(amplitude, load=LOAD_OHM):
+    return amplitude**2 / (2 * load)
+
+
+def dbm(watt):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(watt / 1e-3)
+
+
+def last_cycles_start(time, freq, cycles):
+    return time[-1] - cycles / freq
+
+
+def peak_of(columns):
+    """Largest value over all the given columns."""
+    if not columns:
+        raise MeasureError("no column to take a peak from")
+    return max(float(np.max(values)) for values in columns)
+
+
+def parser():
+    result = argparse.ArgumentParser(
+        prog="measure.pout",
+        description="Power of the carrier into 50 ohm, from a single-bin DFT over whole cycles "
+        "of the transient output (resampled uniformly). The window is the last cycles of the record, "
+        "or starts a delay after the first rising 50% edge of an enable column.",
+    )
+    result.add_argument("file", help="wrdata file in $SIGNOFF_DIR with time and the output voltage")
+    result.add_argument("--signal", default="v(rfout)", help="output voltage column (default %(default)s)")
+    result.add_argument("--cycles", type=cli.positive_int, default=50, help="carrier cycles in the window (default 50)")
+    result.add_argument("--freq", type=cli.positive, default=24e9, help="carrier frequency in Hz (default 24e9)")
+    result.add_argument("--start-after-edge", metavar="COLUMN",
+                        help="start the window after the first rising 50%% crossing of this column")
+    result.add_argument("--delay", type=cli.finite, default=0.0,
+                        help="seconds from that crossing to the window start (default 0)")
+    result.add_argument("--name", default="pout_dbm", help="name of the printed figure (default %(default)s)")
+    result.add_argument("--vce-prefix", metavar="PREFIX",
+                        help="also print PREFIXpeak_v, the largest value of every column whose name starts "
+                        "with PREFIX over the whole record, not only the window")
+    return result
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if args.delay != 0 and not args.start_after_edge:
+        raise MeasureError("--delay needs --start-after-edge")
+    record = cli.load(args.file)
+    time = record.scale("time")
+    output = record.real(args.signal)
+
+    if args.start_after_edge:
+        edge = rising_crossing(time, record.real(args.start_after_edge), args.start_after_edge)
+        start = edge + args.delay
+    else:
+        start = last_cycles_start(time, args.freq, args.cycles)
+    amplitude = fundamental_amplitude(time, output, args.freq, start, args.cycles)
+    figures = {args.name: float(dbm(power_watt(amplitude)))}
+
+    if args.vce_prefix is not None:
+        names = record.with_prefix(args.vce_prefix)
+        if not names:
+            raise MeasureError(f"{record.path}: no column starts with {args.vce_prefix!r}")
+        figures[f"{args.vce_prefix}peak_v"] = peak_of([record.real(name) for name in names])
+
+    cli.emit(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(main, "measure.pout"))

@@ -1,0 +1,85 @@
+import argparse
+import sys
+
+import numpy as np
+
+from measure import cli
+from measure.wrdata import MeasureError
+
+CARRIER_HZ = 24e9
+MATCH_BAND_HZ = (23e9, 25e9)
+STABILITY_BAND_HZ = (1e9, 60e9)
+COLUMNS = {"s11": "S_1_1", "s21": "S_2_1", "s12": "S_1_2", "s22": "S_2_2"}
+
+
+def db20(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def rollett_k(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+
+
+def delta_magnitude(s11, s21, s12, s22):
+    return np.abs(s11 * s22 - s12 * s21)
+
+
+def require_cover(freq, band):
+    low, high = band
+    if freq[0] > low or freq[-1] < high:
+        raise MeasureError(
+            f"the sweep from {freq[0] / 1e9:.6g} GHz to {freq[-1] / 1e9:.6g} GHz "
+            f"does not cover {low / 1e9:.6g} GHz to {high / 1e9:.6g} GHz"
+        )
+
+
+def band_values(freq, values, band):
+    """Values inside the band, edges included. Values at the edges are interpolated."""
+    require_cover(freq, band)
+    low, high = band
+    inside = (freq > low) & (freq < high)
+    return np.concatenate((np.interp([low], freq, values), values[inside], np.interp([high], freq, values)))
+
+
+def figures(freq, s11, s21, s12, s22):
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not increase from sample to sample")
+    require_cover(freq, STABILITY_BAND_HZ)
+    require_cover(freq, MATCH_BAND_HZ)
+
+    # A perfect match or a unilateral part gives an infinite figure, which is refused later
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = rollett_k(s11, s21, s12, s22)
+        delta = delta_magnitude(s11, s21, s12, s22)
+        return {
+            "s21_db": float(np.interp(CARRIER_HZ, freq, db20(s21))),
+            "s11_max_db": float(np.max(band_values(freq, db20(s11), MATCH_BAND_HZ))),
+            "k_min": float(np.min(band_values(freq, k, STABILITY_BAND_HZ))),
+            "delta_max": float(np.max(band_values(freq, delta, STABILITY_BAND_HZ))),
+        }
+
+
+def parser():
+    result = argparse.ArgumentParser(
+        prog="measure.sparam",
+        description="Gain, input match and stability of a two-port from an .sp analysis. "
+        "S21 is read at 24 GHz, S11 over 23 to 25 GHz and Rollett K and |Delta| over 1 to 60 GHz. "
+        "Values between samples (24 GHz and the band edges) are interpolated linearly in frequency, "
+        "in dB for S21 and S11.",
+    )
+    result.add_argument("file", help="wrdata file in $SIGNOFF_DIR with frequency and the complex "
+                        + ", ".join(COLUMNS.values()))
+    return result
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    record = cli.load(args.file)
+    freq = record.scale("frequency")
+    s = {key: record.complex(name) for key, name in COLUMNS.items()}
+    cli.emit(figures(freq, **s))
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(main, "measure.sparam"))

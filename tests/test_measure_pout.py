@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from measure import pout
+from measure.wrdata import MeasureError
+from wrdata_files import FAULTS, apply_fault, write_wrdata
+
+CARRIER = 24e9
+PERIOD = 1 / CARRIER
+
+
+def jittered_time(cycles, per_cycle=100, seed=1):
+    """Uneven steps around a mean of PERIOD / per_cycle, as the simulator takes them."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, cycles * per_cycle) * PERIOD / per_cycle
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def carrier(time, amplitude=1.0, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * CARRIER * time + phase)
+
+
+def expected_dbm(amplitude):
+    return 10 * np.log10(amplitude**2 / 2 / 50 / 1e-3)
+
+
+# KNOWN POWER
+
+@pytest.mark.parametrize("amplitude, dbm", [(1.0, 10.0), (0.5, 3.9794), (2.0, 16.0206)])
+def test_sine_power(signoff, measured, amplitude, dbm):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time, amplitude)})
+    figures = measured(pout.main, "pout.dat", "--cycles", "50", "--freq", "24e9")
+    assert figures == {"pout_dbm": pytest.approx(dbm, abs=0.01)}
+
+
+def test_harmonics_and_offset_are_rejected(signoff, measured):
+    time = jittered_time(60, per_cycle=150)
+    phase = 2 * np.pi * CARRIER * time
+    output = 0.3 + np.sin(phase) + 0.5 * np.sin(2 * phase + 1) + 0.2 * np.cos(3 * phase)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": output})
+    assert measured(pout.main, "pout.dat")["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(0.5, 1.0), (1.0, 0.5)])
+def test_default_window_is_the_last_cycles(signoff, measured, early, late):
+    time = jittered_time(70)
+    amplitude = np.where(time < 15 * PERIOD, early, late)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time) * amplitude})
+    assert measured(pout.main, "pout.dat")["pout_dbm"] == pytest.approx(expected_dbm(late), abs=0.01)
+
+
+def test_signal_and_figure_names(signoff, measured):
+    time = jittered_time(55)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time, 0.1), "v(out2)": carrier(time)})
+    figures = measured(pout.main, "pout.dat", "--signal", "v(out2)", "--name", "pout_sat_dbm")
+    assert figures == {"pout_sat_dbm": pytest.approx(10.0, abs=0.01)}
+
+
+# ENABLE PULSE
+
+def pulse_record(path, end=7e-9):
+    """EN falls at 0.5 ns, then rises from 0.2 V to 1.4 V between 2 and 3 ns (50% at 2.5 ns)."""
+    time = jittered_time(int(end / PERIOD))
+    enable = np.interp(time, [0, 0.5e-9, 0.6e-9, 2e-9, 3e-9], [1.4, 1.4, 0.2, 0.2, 1.4])
+    start = 2.5e-9 + 1e-9
+    burst = (time >= start) & (time <= start + 50 * PERIOD)
+    output = carrier(time) * np.where(burst, 1.0, 0.25)
+    return write_wrdata(path, "time", time, {"v(rfout)": output, "v(en)": enable})
+
+
+def test_window_after_enable_edge(signoff, measured):
+    pulse_record(signoff / "pulse.dat")
+    figures = measured(pout.main, "pulse.dat", "--start-after-edge", "v(en)", "--delay", "1e-9")
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_window_past_record_end_fails(signoff):
+    pulse_record(signoff / "pulse.dat", end=5e-9)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        pout.main(["pulse.dat", "--start-after-edge", "v(en)", "--delay", "1e-9"])
+
+
+def test_enable_without_rising_edge_fails(signoff):
+    time = jittered_time(60)
+    falling = np.interp(time, [0, 1e-9, 1.1e-9], [1.2, 1.2, 0.0])
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time), "v(en)": falling, "v(flat)": 1.2})
+    with pytest.raises(MeasureError, match="never rises"):
+        pout.main(["pout.dat", "--start-after-edge", "v(en)"])
+    with pytest.raises(MeasureError, match="never changes"):
+        pout.main(["pout.dat", "--start-after-edge", "v(flat)"])
+    with pytest.raises(MeasureError, match="no column"):
+        pout.main(["pout.dat", "--start-after-edge", "v(enable)"])
+
+
+# COLLECTOR VOLTAGE PEAK
+
+@pytest.mark.parametrize("peaks", [(2.5, 3.1), (3.1, 2.5)])
+def test_vce_peak_over_whole_record(signoff, measured, peaks):
+    time = jittered_time(120)
+    bump = np.exp(-(((time - 10 * PERIOD) / (2 * PERIOD)) ** 2))
+    columns = {
+        "v(rfout)": carrier(time),
+        "vce_q1": 1.5 + (peaks[0] - 1.5) * bump,
+        "vce_q2": 1.5 + (peaks[1] - 1.5) * np.roll(bump, 200),
+        "vbe_q1": 4.0 + 0 * time,
+    }
+    write_wrdata(signoff / "pout.dat", "time", time, columns)
+    figures = measured(pout.main, "pout.dat", "--vce-prefix", "vce_")
+    assert figures["vce_peak_v"] == pytest.approx(3.1, abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_vce_prefix_without_columns_fails(signoff, capsys):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time)})
+    with pytest.raises(MeasureError, match="no column starts with 'vce_'"):
+        pout.main(["pout.dat", "--vce-prefix", "vce_"])
+    assert capsys.readouterr().out == ""
+
+
+# REAL NGSPICE FILE
+
+def test_real_record(cases, measured):
+    figures = measured(pout.main, "supply_tran.dat", "--cycles", "8", "--vce-prefix", "vce_")
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vce_peak_v"] == pytest.approx(2.2, abs=0.005)
+
+    figures = measured(pout.main, "supply_tran.dat", "--cycles", "8", "--start-after-edge", "v(en)", "--delay", "5e-11")
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+# REFUSED INPUTS
+
+def test_short_record_fails(signoff):
+    time = jittered_time(40)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time)})
+    with pytest.raises(MeasureError, match="not inside the record"):
+        pout.main(["pout.dat"])
+
+
+def test_coarse_record_fails(signoff):
+    time = jittered_time(60, per_cycle=12)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time)})
+    with pytest.raises(MeasureError, match="at least 20 a cycle"):
+        pout.main(["pout.dat"])
+
+
+def test_silent_output_fails(signoff, capsys):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": 0 * time})
+    with pytest.raises(MeasureError, match="not finite"):
+        pout.main(["pout.dat"])
+    assert capsys.readouterr().out == ""
+
+
+def test_unset_signoff_dir_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        pout.main(["pout.dat"])
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_input_faults(signoff, measured, fault):
+    time = jittered_time(60)
+    path = write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time)})
+    assert measured(pout.main, "pout.dat")
+    apply_fault(path, fault, "v(rfout)")
+    with pytest.raises(MeasureError):
+        pout.main(["pout.dat"])
+
+
+def test_window_computed_back_from_the_end_fits():
+    # (end - window) + window rounds above end for some ends
+    window = 50 / CARRIER
+    end = next(t for t in np.linspace(5e-9, 50e-9, 20001) if (t - window) + window > t)
+    time = np.linspace(0, end, 20001)
+    start = pout.last_cycles_start(time, CARRIER, 50)
+    amplitude = pout.fundamental_amplitude(time, carrier(time), CARRIER, start, 50)
+    assert amplitude == pytest.approx(1.0, abs=1e-3)

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from measure import sparam
+from measure.wrdata import MeasureError
+from wrdata_files import FAULTS, apply_fault, attenuator_s, write_wrdata
+
+GHZ = 1e9
+
+
+def write_s(path, freq, s11, s21, s12, s22):
+    columns = {"S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
+    columns = {name: np.broadcast_to(np.asarray(values, dtype=complex), freq.shape) for name, values in columns.items()}
+    return write_wrdata(path, "frequency", freq, columns)
+
+
+def from_db(db, phase=0.0):
+    return 10 ** (np.asarray(db) / 20) * np.exp(1j * phase)
+
+
+# STABILITY FORMULAS
+
+def test_matched_attenuator_stability():
+    half = 0.5 + 0j
+    assert sparam.rollett_k(0j, half, half, 0j) == pytest.approx(2.125, abs=1e-12)
+    assert sparam.delta_magnitude(0j, half, half, 0j) == pytest.approx(0.25, abs=1e-12)
+
+
+def test_hand_computed_stability():
+    # Delta = 0.3j * 0.2 - 0.05j * 3 = -0.09j, K = (1 - 0.09 - 0.04 + 0.0081) / (2 * 0.15)
+    s11, s21, s12, s22 = 0.3j, 3.0 + 0j, 0.05j, 0.2 + 0j
+    assert sparam.delta_magnitude(s11, s21, s12, s22) == pytest.approx(0.09, abs=1e-12)
+    assert sparam.rollett_k(s11, s21, s12, s22) == pytest.approx(2.927, abs=1e-12)
+
+
+# KNOWN FIGURES
+
+def test_real_attenuator(cases, measured):
+    figures = measured(sparam.main, "attenuator_sp.dat")
+
+    s = attenuator_s(np.array([24 * GHZ, 25 * GHZ]))
+    assert figures["s21_db"] == pytest.approx(20 * np.log10(abs(s["S_2_1"][0])), abs=0.01)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(abs(s["S_1_1"][1])), abs=0.01)
+
+    s = attenuator_s(np.linspace(1, 60, 100) * GHZ)
+    delta = np.abs(s["S_1_1"] * s["S_2_2"] - s["S_1_2"] * s["S_2_1"])
+    k = (1 - abs(s["S_1_1"]) ** 2 - abs(s["S_2_2"]) ** 2 + delta**2) / (2 * abs(s["S_1_2"] * s["S_2_1"]))
+    assert figures["k_min"] == pytest.approx(np.min(k), abs=1e-5)
+    assert figures["delta_max"] == pytest.approx(np.max(delta), abs=1e-6)
+
+
+def test_s21_interpolated_in_db(signoff, measured):
+    freq = np.linspace(1, 60, 100) * GHZ
+    assert not np.any(np.isclose(freq, 24 * GHZ))
+    s21 = from_db(10 - 0.1 * freq / GHZ, phase=-2 * np.pi * freq * 100e-12)
+    write_s(signoff / "s.dat", freq, 0.1, s21, 0.01, 0.1)
+    assert measured(sparam.main, "s.dat")["s21_db"] == pytest.approx(7.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_s11_max_over_band_both_orders(signoff, measured, rising):
+    freq = np.arange(1, 131) * 0.5 * GHZ
+    offset = freq / GHZ - 23 if rising else 25 - freq / GHZ
+    in_band = (freq >= 23 * GHZ) & (freq <= 25 * GHZ)
+    s11 = from_db(np.where(in_band, -20 + 2 * offset, -3))
+    write_s(signoff / "s.dat", freq, s11, 0.5, 0.05, 0.1)
+    assert measured(sparam.main, "s.dat")["s11_max_db"] == pytest.approx(-16.0, abs=1e-6)
+
+
+def test_s11_band_edge_between_samples(signoff, measured):
+    freq = np.linspace(1, 60, 100) * GHZ
+    s11 = from_db(-30 + 0.5 * freq / GHZ)
+    write_s(signoff / "s.dat", freq, s11, 0.5, 0.05, 0.1)
+    assert measured(sparam.main, "s.dat")["s11_max_db"] == pytest.approx(-17.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("increasing", [True, False])
+def test_stability_extremes_both_orders(signoff, measured, increasing):
+    # S11 = S22 = 0.1 and S12 = S21 = a give Delta = 0.01 - a^2, so a = 0.6 is the worst in band
+    freq = np.arange(1, 131) * 0.5 * GHZ
+    ramp = (freq - 1 * GHZ) / (59 * GHZ)
+    a = 0.3 + 0.3 * (ramp if increasing else 1 - ramp)
+    a = np.where((freq < 1 * GHZ) | (freq > 60 * GHZ), 0.95, a)
+    write_s(signoff / "s.dat", freq, 0.1, a, a, 0.1)
+
+    figures = measured(sparam.main, "s.dat")
+    assert figures["delta_max"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["k_min"] == pytest.approx((0.98 + 0.35**2) / 0.72, abs=1e-9)
+
+
+# REFUSED INPUTS
+
+@pytest.mark.parametrize("low, high", [(2, 60), (1, 50), (23.5, 60), (1, 24.5)])
+def test_sweep_must_cover_bands(signoff, low, high):
+    freq = np.linspace(low, high, 100) * GHZ
+    write_s(signoff / "s.dat", freq, 0.1, 0.5, 0.05, 0.1)
+    with pytest.raises(MeasureError, match="does not cover"):
+        sparam.main(["s.dat"])
+
+
+def test_unilateral_part_fails(signoff, capsys):
+    freq = np.linspace(1, 60, 100) * GHZ
+    write_s(signoff / "s.dat", freq, 0.1, 0.5, 0.0, 0.1)
+    with pytest.raises(MeasureError, match="k_min is not finite"):
+        sparam.main(["s.dat"])
+    assert capsys.readouterr().out == ""
+
+
+def test_real_columns_are_refused(signoff):
+    freq = np.linspace(1, 60, 100) * GHZ
+    columns = {name: 0.1 + 0 * freq for name in ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]}
+    write_wrdata(signoff / "s.dat", "frequency", freq, columns)
+    with pytest.raises(MeasureError, match="is real where a complex"):
+        sparam.main(["s.dat"])
+
+
+def test_transient_file_is_refused(cases):
+    with pytest.raises(MeasureError, match="expected 'frequency'"):
+        sparam.main(["supply_tran.dat"])
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_input_faults(signoff, measured, fault):
+    freq = np.linspace(1, 60, 100) * GHZ
+    path = write_s(signoff / "s.dat", freq, 0.1, 0.5, 0.05, 0.1)
+    assert measured(sparam.main, "s.dat")
+    apply_fault(path, fault, "S_2_2")
+    with pytest.raises(MeasureError):
+        sparam.main(["s.dat"])
