@@ -39,7 +39,7 @@ foreach level -12 -9 -6 -4 -2 0 2 4
   alterparam pin_dbm = $level
   reset
   tran 1p 25n 0 1p
-  wrdata pae_$level.dat v(rfout) v(vcc1) i(v1) v(vcc2) i(v2) v(vddl) i(vl) v(iref1) i(vm1) v(iref2) i(vm2)
+  wrdata pae_$level v(rfout) v(vcc1) i(v1) v(vcc2) i(v2) v(vddl) i(vl) v(iref1) i(vm1) v(iref2) i(vm2)
 end
 .endc
 .end

@@ -3,14 +3,14 @@
 .subckt romvane_core rfin rfout vcc1 vcc2 vddl en iref1 iref2 drv_out st2_in vss
 
 * INPUT MATCH
-Xlin rfin drv_in coil l=455p                          $ resonates the driver input, Q about 1.4
+Xlin rfin drv_in coil l=407p                          $ resonates the driver input, Q about 1.3
 
 * DRIVER STAGE
 Xdrv drv_in bias1 cb1 drv_out vcc1 ve1 vb1 vss stage_driver
-Xle1 ve1 ve1_loop coil l=40p                          $ degeneration: about 45 ohm real part at the driver input
+Xle1 ve1 ve1_loop coil l=60p                          $ degeneration: about 50 ohm real part at the driver input
 Lve1 ve1_loop vss 4p                                  $ emitter loop, 8 um
 Lvb1 vb1 vss 3p                                       $ bypass loop, split caps at each CB device
-Xld drv_out vcc1 coil l=125p                          $ shunt arm of the conjugate match and the driver's feed
+Xld drv_out vcc1 coil l=141p                          $ shunt arm of the conjugate match and the driver's feed
 
 * OUTPUT STAGE
 Xout st2_in bias2 cb2 out2 trap2 otap rfout vcc2 ve2 vb2 vss stage_output

@@ -1,7 +1,7 @@
 .subckt stage_driver rfin bias cb out feed vce_gnd byp_gnd vss
 
 * INPUT DC BLOCK
-XCin rfin bias cap_cmim w=39u l=39u                  $ 2.3 pF, series part of the input match
+XCin rfin bias cap_cmim w=40.1u l=40.1u              $ 2.42 pF, series part of the input match
 
 * CE ARRAY
 XQce1 mid bias vce_gnd vss npn13G2 Nx=4              $ 3 x Nx=4: 7 mA at 0.58 mA per emitter, near peak fT

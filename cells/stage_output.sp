@@ -1,8 +1,8 @@
 .subckt stage_output in bias cb out trap otap rfout feed vce_gnd byp_gnd vss
 
 * INTER-STAGE NETWORK
-XCis in bias cap_cmim w=15.6u l=15.6u                $ 367 fF series arm of the conjugate match into the CE bases
-XRsh bias shunt vss rppd w=40u l=0.5u                 $ 5 ohm shunt takes part of the drive: sets S21 near 19 dB and damps the CE base
+XCis in bias cap_cmim w=14.7u l=14.7u                $ 326 fF series arm of the conjugate match into the CE bases
+XRsh bias shunt vss rppd w=40u l=0.81u                $ 7 ohm shunt takes part of the drive: sets S21 near 18 dB and damps the CE base
 XCsh shunt byp_gnd cap_cmim w=36u l=36u              $ 2 pF keeps the shunt off the bias at DC
 
 * CE ARRAY
