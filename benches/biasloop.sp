@@ -29,13 +29,14 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save @r.x1.xcore.xlc.r1[i]
+* A reset drops the save list, so it is given again before every run.
 
 * STEADY STATE
 alterparam en_start = 1
 alterparam step2 = 0.05
 alterparam t_step2 = 10n
 reset
+save @r.x1.xcore.xlc.r1[i]
 tran 5p 40n 0 10p
 let icoll = -@r.x1.xcore.xlc.r1[i]
 wrdata steady.dat icoll
@@ -44,12 +45,14 @@ wrdata steady.dat icoll
 alterparam en_start = 0
 alterparam step2 = 0
 reset
+save @r.x1.xcore.xlc.r1[i]
 tran 5p 30n 0 10p
 let icoll = -@r.x1.xcore.xlc.r1[i]
 wrdata base.dat icoll
 alterparam step2 = 0.05
 alterparam t_step2 = 6n
 reset
+save @r.x1.xcore.xlc.r1[i]
 tran 5p 30n 0 10p
 let icoll = -@r.x1.xcore.xlc.r1[i]
 wrdata kick.dat icoll
