@@ -72,7 +72,8 @@ there.
        from base currents alone, so the helper loop keeps 25 to 37 degrees of
        margin and rings at 1.5 to 2 GHz during the wake.
      - The follower carries an EN-gated standing current near 0.5 mA. The
-       kick shorts Rb and ratio x Rb together.
+       kick shorts Rb and ratio x Rb together with switches whose finger
+       counts keep the same ratio.
      - biasloop, stepping IREF2 in steady state and during the kick
      - now
    * - R7
@@ -96,8 +97,9 @@ there.
      - medium
      - The reference HBT runs at two Vbe, about twice the power of a CE unit,
        so it runs 2 to 5 K hotter and the mirror loses 8% or more.
-     - A kit resistor in the reference collector brings its Vce, and so its
-       temperature rise, to that of a CE unit.
+     - A diode-connected npn13G2 of ten emitter units in the reference
+       collector takes 0.78 V, so the reference runs at 0.97 V Vce and within
+       0.2 K of a CE unit at tt.
      - pdc and pout rows over the mismatch run
      - now
    * - R10
@@ -105,8 +107,8 @@ there.
      - A driver input near 2.3 - j17 ohm needs a match with a loaded Q near 7,
        and at slow the 10 to 12% rise of the HBT and cap_cmim capacitance
        moves its centre out of the band.
-     - A 40 pH degeneration coil brings the driver input near 45 - j63 ohm,
-       which a series coil and cap_cmim match with a Q near 1.4.
+     - A 60 pH degeneration coil gives the driver input a real part near
+       50 ohm, which a series coil and cap_cmim match with a Q near 1.3.
      - s11 row at every corner
      - now
    * - R11

@@ -17,15 +17,16 @@ Two cascodes gave 44 dB
    because the current gain is still fT/f, about 11, at 0.65 mA per
    emitter. Resistive emitter degeneration of the driver took only 3 dB,
    and larger arrays change impedances, not gain. We now load the driver
-   collector with 100 ohm and shunt the output-stage base with 5 ohm in
-   series with 2 pF, which brings S21 to 19 dB.
+   collector with 100 ohm and shunt the output-stage base with an rppd in
+   series with 2 pF (5 ohm first, 7 ohm once the input was retuned), which
+   brings S21 to 18 dB.
 
 A low de-Q resistor erased the inter-stage match
    With the driver's collector resistor at 50 ohm or less, the conjugate
    match of its output to the output stage's input (about 10 - j18 ohm)
    needed a series capacitor of several pF, so the network had become a
    wire (AC runs, ideal bias). We keep 100 ohm there, so the match has a
-   367 fF series arm and a 125 pH shunt coil, and take the rest of the gain
+   326 fF series arm and a 141 pH shunt coil, and take the rest of the gain
    at the output-stage base.
 
 CB base loop inductance made the output negative
@@ -55,8 +56,105 @@ The output CB peaked at 2.96 V
    collector impedance low at both harmonics, and the load line is 20 ohm.
    The peak fell to 2.12 V with 11.9 dBm out.
 
+The real bias cells detuned the input match
+   With the ideal bias the input match held S11 at -17.3 dB over 23 to
+   25 GHz. With the first real bias mirror it fell to -10.2 dB, and with a
+   later revision of it to -9.7 dB (sparam bench, tt): the ballast and the
+   speed-up switch load the driver's CE base, and the driver ran at lower
+   current than the stand-in gave. The degeneration coil went from 40 to
+   60 pH, with the input coil and cap retuned, and the output-stage shunt
+   from 5 to 7 ohm to win back the gain. S11 is now -16.1 dB at tt and
+   -11.5 dB at slow_hot (sign-off run).
+
 rppd heads are not small at these widths
    A 5 ohm rppd drawn as 260 ohm per square came out at 12 ohm, because each
    head adds 35 ohm um divided by the width. The low-value resistors are
    now sized as 260 l / w + 70 / w ohm (w and l in um) and checked in an
    operating point.
+
+Bias mirror and enable buffer
+-----------------------------
+
+These notes come from block benches of the mirror with real CE arrays as its
+load, at tt and the four corners, run outside the project's benches.
+
+A collector resistor made the reference ring
+   A 1.17 kohm resistor in the reference collector matched its temperature
+   rise to a CE unit's, but its gain of about 29 put some 30 fF of Miller
+   capacitance on the reference base, and 5% IREF steps overshot by 44 to
+   80%. A diode-connected Nx=10 npn13G2 now takes the same 0.78 V with no
+   gain, and the helper loop needs no compensation capacitor.
+
+Compensation capacitors moved the problem
+   24 to 96 fF across ratio x Rb traded a 12 to 22% overshoot during the
+   kick for a 4 ns undershoot after it, and 200 fF on iref moved the loop's
+   ringing into the CE base bandwidth (11 to 14%). Both were removed once the
+   reference and CE-base branches became scaled copies of each other.
+
+The follower emitter rose above the LV rating at wake
+   IREF arrives before dis_h releases, so the reference turned on late and
+   the follower emitter reached 1.38 to 1.41 V, above the 1.32 V rating of
+   the LV switches on it. A 300 ohm rppd in the follower collector limits the
+   charging current and keeps the emitter at or below 1.04 V. 550 ohm
+   saturated the follower instead.
+
+A 3 ns kick was too short for the real CE base networks
+   The stage cells put 2.4 to 2.7 pF on each CE base node, not the 0.3 pF
+   first assumed, so the driver was still 20 to 30% low when the kick ended.
+   The one-shot now holds the switches about 4.5 ns at tt (3 to 8 ns over
+   corners), with twice the switch fingers. Four times the fingers gave
+   spikes of more than 100% for about 100 ps.
+
+Rb cost the driver 0.48 dB
+   With 1 kohm in both mirrors the driver's CE base lost 0.48 dB of S21, and
+   a 4 um wide Rb leaked RF through its body capacitance. Rb is now
+   40 kohm / ratio (3.3 kohm for the driver) at 2 um width, and both stages
+   together lose 0.22 dB.
+
+Cascode bias
+------------
+
+These notes come from block benches of cascode_bias loaded with the CB
+arrays, at the five corners and with VCC1 and VCC2 0.4 V apart.
+
+A resistor feed through a PMOS switch moved with the corner
+   The HV PMOS switch in series with a resistive feed dropped 50 to 100 mV
+   that changed with the MOS corner, and a switch large enough to hide it
+   leaked into the keeper. The drop is now made in a separate core of
+   65 to 130 uA and copied to cb through a follower and a replica, so the
+   feed PMOS only sets a current.
+
+An NMOS switch at the diode node starved the core
+   With its source near 0.8 V it lacked gate drive, dropped 0.65 V at
+   slow_cold and left a CB Vce of 1.063 V. The switch is now a PMOS at the top
+   of the input resistor, with an NMOS clamp for standby.
+
+The peaking source moved 60 mV with supply at hot
+   Without degeneration its current moved 13 to 15% with supply at 125 C.
+   Widlar degeneration of about two thermal voltages (36 emitters over
+   645 ohm) fixed it, and a diode-connected npn in series keeps the Widlar
+   collectors below the model's 1.6 V.
+
+A slow mirror pulled cb down at wake
+   The sink came up before the feed, so the replica pulled 130 mV out of cb2.
+   A three times stronger mirror input holds the cell's own disturbance of
+   cb to 27 mV.
+
+The CB Vce cannot be held at exactly 1.15 V
+   The CB device's own Vbe moves 11 to 14 mV between the HBT corners, the
+   sum of Vbe and the PTAT drop is flat near 1.10 V rather than 1.15 V, and
+   base current sags cb2 by up to 34 mV at slow_hot. The cell holds
+   1.111 to 1.190 V over every corner and supply split. A constant offset
+   would need a trimmed bandgap or a reference-current input.
+
+Planted faults
+--------------
+
+Halving the reference moved main_typ by only 1 dB
+   With the mirror reference drawn with two emitter units, both stacks sit
+   at half their quiescent current, yet the pulse bench still read 11.3 dBm
+   at tt against 12.4 dBm without the fault, and S21 fell only from 18.0 to
+   15.7 dB. At 0 dBm the output stage runs about 6 dB into compression and
+   self-biases: VCC2 draws 37.2 mA at 0 dBm against 27.0 mA at -12 dBm (pae
+   bench, tt), so the swing is not set by the quiescent current. The fault is caught by the row main at slow_hot, where it reads
+   6.35 dBm against 7.61 dBm without it (pulse bench, schematic).
