@@ -153,7 +153,8 @@ Planted faults
 Halving the reference moved main_typ by only 1 dB
    With the mirror reference drawn with two emitter units, both stacks sit
    at half their quiescent current, yet the pulse bench still read 11.3 dBm
-   at tt against 12.4 dBm without the fault, and S21 fell only from 18.0 to
+   at tt against 12.4 dBm without the fault (10.8 dBm with the final mirror
+   in the sign-off run), and S21 fell only from 18.0 to
    15.7 dB. At 0 dBm the output stage runs about 6 dB into compression and
    self-biases: VCC2 draws 37.2 mA at 0 dBm against 27.0 mA at -12 dBm (pae
    bench, tt), so the swing is not set by the quiescent current. The fault is caught by the row main at slow_hot, where it reads

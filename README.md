@@ -9,8 +9,8 @@ conjugate of the driver's output impedance at 24 GHz, with no 50 ohm node
 between them. Only the common-emitter bases switch with EN; the cascode bases
 stay biased on their cap_cmim in standby, so nothing large recharges at wake.
 
-This revision is the whole amplifier as first-cut transistors at the typical
-corner. Corners, the mismatch run and the layout come next.
+This revision is the whole amplifier as first-cut transistors, met at the
+typical corner. Closing the corners and drawing the layout come next.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ corner. Corners, the mismatch run and the layout come next.
             VCC1 --coil--+                          VCC2 --coil--+--trap
                          |                                       |
 RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil--> RFOUT
-  (40 pH degeneration) |  |     (125 pH shunt, 367 fF series)    |   |   (20 ohm load line)
+  (60 pH degeneration) |  |     (141 pH shunt, 326 fF series)    |   |   (20 ohm load line)
               bias1 ---+  +----- cascode_bias (cb1 on VCC1, cb2 on VCC2) -----+
                  |                                   ^               |
     IREF1 --> bias_mirror                            |         bias_mirror <-- IREF2
@@ -46,7 +46,8 @@ Every figure comes from the schematic, since no cell is drawn yet. The
 sign-off run is `signoff run signoff/romvane.toml` as `make test` runs it: the
 rows with a mismatch run (s21, pout, vce_peak, wake, pdc) over 12 fixed seeds
 at tt, the others at the five corners. The tt column is the nominal run of
-each bench at tt (`make run` and `signoff sim ... --corner tt --samples 0`).
+each bench at tt (`signoff sim signoff/romvane.toml BENCH --corner tt
+--samples 0`).
 
 | Row | Limit | tt | Worst in the sign-off run | Where |
 |---|---|---|---|---|
@@ -88,12 +89,22 @@ loss of 0.12 dB. doc/interstage.rst derives the match, and doc/sparam.png and
 doc/interstage.png show the curves (drawn by `make plots` from the tt
 records of `make run`).
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the
+project. Both were caught in the sign-off run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| reference_two_units | the mirror reference drawn with two emitter units, which halves both stack currents | main at slow_hot, 6.35 dBm |
+| interstage_cap_in_nm | the inter-stage cap_cmim's width typed in nm, a thousand times too little area | main_typ, -46.7 dBm |
+
 ## Commands
 
 `make run` simulates the amplifier at typical, one bench after another, with
-the mismatch samples that its rows ask for, and prints the table of rows. `make test` is what CI
-runs: the tests of the measurement code, then `signoff run` on every
-configuration in signoff/. `make pae` runs the power-added efficiency sweep
+the mismatch samples that its rows ask for, and prints the table of rows.
+`make test` is what CI runs: the tests of the measurement code, then
+`signoff run` on every configuration in signoff/. `make pae` runs the power-added efficiency sweep
 alone, and `make corners` the output power, wake and S-parameter benches at
 the four corners other than tt.
 
