@@ -22,7 +22,7 @@ XG2 iref2 gate_b vgen 0 iref_gen iset=0.65m
 
 * RF SOURCE AND LOAD
 * The generator's envelope rises over 2 ns, as a real source does, so the
-* first cycles carry no step that no radar would send.
+* first cycles carry no step, which no radar transmitter sends either.
 BIN src 0 V={2*sqrt(2*50*1m*10**(pin_dbm/10))*min(time/2n,1)*sin(2*3.14159265*24e9*time)}
 RIN src rfin 50
 RLOAD rfout 0 50

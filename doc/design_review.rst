@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading it against the
-kit's npn13G2, MOS and passive models and by hand calculation. The table keeps
+kit's device models and by hand calculation. The table keeps
 each finding with its failing case, the fix that the circuit carries, and the
 bench that covers it. "Now" means the bench runs in CI at every corner on the
 current schematic; "corners" means the case that binds is a corner or a

@@ -67,11 +67,11 @@ These figures come from the schematic, interstage bench, tt corner
    * - Quantity
      - Value
    * - Zd, driver output
-     - 7.45 + j22.2 ohm (74 ohm in parallel with 164 pH)
+     - 7.46 + j22.2 ohm (74 ohm in parallel with 164 pH)
    * - Zn, network input
-     - 5.36 - j22.2 ohm
+     - 5.37 - j22.2 ohm
    * - Z_b, output-stage bases with their shunt
-     - 5.36 - j1.9 ohm
+     - 5.37 - j1.9 ohm
    * - Mismatch loss
      - 0.12 dB
 
