@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading it against the
-kit's device models and by hand calculation. The table keeps
-each finding with its failing case, the fix that the circuit carries, and the
-bench that covers it. "Now" means the bench runs in CI at every corner on the
-current schematic; "corners" means the case that binds is a corner or a
-crossing whose closure comes with the corner work, and the bench already runs
-there.
+kit's device models and by hand calculation. The table keeps each finding with
+its failing case, the fix that the circuit carries, and the bench that covers
+it. "Now" means the covering rows run in CI on the current schematic, at the
+corners or over the mismatch run as their rows ask. "Corners" means the case
+that binds is a corner or a crossing whose closure comes with the corner
+work.
 
 .. list-table::
    :header-rows: 1
