@@ -3,15 +3,7 @@ Romvane output power 20 ns after EN rises, 0 dBm at 24 GHz
 .include cells/romvane_pa.sp
 .param vsplit=0 pin_dbm=0
 
-* SUPPLIES
-V1 vs1 0 {vdd}
-L1 vs1 vs1_r 0.5n
-R1 vs1_r vcc1 0.2
-V2 vs2 0 {vdd+vsplit}
-L2 vs2 vs2_r 0.5n
-R2 vs2_r vcc2 0.2
-VL vddl 0 {vddl}
-VG vgen 0 {vgen}
+.include benches/supplies.sp
 
 * ENABLE AND REFERENCES
 VEN en_src 0 PWL(0 0 5n 0 5.1n {vddl})
