@@ -28,25 +28,25 @@ alterparam en_start = 1
 alterparam step2 = 0.05
 alterparam t_step2 = 10n
 reset
-save @r.x1.xcore.xlc.r1[i]
+save @r.x1.xlc.r1[i]
 tran 5p 40n 0 10p
-let icoll = -@r.x1.xcore.xlc.r1[i]
+let icoll = -@r.x1.xlc.r1[i]
 wrdata steady.dat icoll
 
 * DURING THE KICK, WITHOUT AND WITH THE STEP
 alterparam en_start = 0
 alterparam step2 = 0
 reset
-save @r.x1.xcore.xlc.r1[i]
+save @r.x1.xlc.r1[i]
 tran 5p 30n 0 10p
-let icoll = -@r.x1.xcore.xlc.r1[i]
+let icoll = -@r.x1.xlc.r1[i]
 wrdata base.dat icoll
 alterparam step2 = 0.05
 alterparam t_step2 = 6n
 reset
-save @r.x1.xcore.xlc.r1[i]
+save @r.x1.xlc.r1[i]
 tran 5p 30n 0 10p
-let icoll = -@r.x1.xcore.xlc.r1[i]
+let icoll = -@r.x1.xlc.r1[i]
 wrdata kick.dat icoll
 .endc
 .end

@@ -26,12 +26,12 @@ set wr_singlescale
 set wr_vecnames
 * One collector-emitter difference per distinct pair of nodes, for every HBT
 * of the macro. The arrays share their nodes, so one line covers each array.
-save v(rfout) v(x1.xcore.xdrv.mid) v(x1.xcore.ve1) v(x1.drv_out) v(x1.xcore.xout.mid) v(x1.xcore.ve2) v(x1.xcore.out2) v(x1.xcore.xbm1.refc) v(iref1) v(x1.xcore.xbm1.fc) v(x1.xcore.xbm1.fe) v(x1.xcore.xbm2.refc) v(iref2) v(x1.xcore.xbm2.fc) v(x1.xcore.xbm2.fe) v(x1.xcore.xcas.mirror1) v(x1.xcore.cb1) v(x1.xcore.xcas.emit1) v(vcc1) v(x1.xcore.xcas.ptat1) v(x1.xcore.xcas.casc1) v(x1.xcore.xcas.degen1) v(x1.xcore.xcas.peak1) v(x1.xcore.xcas.kpeak1) v(x1.xcore.xcas.kemit1) v(x1.xcore.xcas.kdegen1) v(x1.xcore.xcas.mirror2) v(x1.xcore.cb2) v(x1.xcore.xcas.emit2) v(vcc2) v(x1.xcore.xcas.ptat2) v(x1.xcore.xcas.casc2) v(x1.xcore.xcas.degen2) v(x1.xcore.xcas.peak2) v(x1.xcore.xcas.kpeak2) v(x1.xcore.xcas.kemit2) v(x1.xcore.xcas.kdegen2)
+save v(rfout) v(x1.xcore.xdrv.mid) v(x1.ve1) v(x1.drv_out) v(x1.xcore.xout.mid) v(x1.ve2) v(x1.out2) v(x1.xcore.xbm1.refc) v(iref1) v(x1.xcore.xbm1.fc) v(x1.xcore.xbm1.fe) v(x1.xcore.xbm2.refc) v(iref2) v(x1.xcore.xbm2.fc) v(x1.xcore.xbm2.fe) v(x1.xcore.xcas.mirror1) v(x1.xcore.cb1) v(x1.xcore.xcas.emit1) v(vcc1) v(x1.xcore.xcas.ptat1) v(x1.xcore.xcas.casc1) v(x1.xcore.xcas.degen1) v(x1.xcore.xcas.peak1) v(x1.xcore.xcas.kpeak1) v(x1.xcore.xcas.kemit1) v(x1.xcore.xcas.kdegen1) v(x1.xcore.xcas.mirror2) v(x1.xcore.cb2) v(x1.xcore.xcas.emit2) v(vcc2) v(x1.xcore.xcas.ptat2) v(x1.xcore.xcas.casc2) v(x1.xcore.xcas.degen2) v(x1.xcore.xcas.peak2) v(x1.xcore.xcas.kpeak2) v(x1.xcore.xcas.kemit2) v(x1.xcore.xcas.kdegen2)
 tran 1p 25n 0 1p
-let vce_driver_ce = v(x1.xcore.xdrv.mid) - v(x1.xcore.ve1)
+let vce_driver_ce = v(x1.xcore.xdrv.mid) - v(x1.ve1)
 let vce_driver_cb = v(x1.drv_out) - v(x1.xcore.xdrv.mid)
-let vce_output_ce = v(x1.xcore.xout.mid) - v(x1.xcore.ve2)
-let vce_output_cb = v(x1.xcore.out2) - v(x1.xcore.xout.mid)
+let vce_output_ce = v(x1.xcore.xout.mid) - v(x1.ve2)
+let vce_output_cb = v(x1.out2) - v(x1.xcore.xout.mid)
 let vce_bm1_ref = v(x1.xcore.xbm1.refc)
 let vce_bm1_drop = v(iref1) - v(x1.xcore.xbm1.refc)
 let vce_bm1_follower = v(x1.xcore.xbm1.fc) - v(x1.xcore.xbm1.fe)

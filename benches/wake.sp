@@ -21,12 +21,12 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) @r.x1.xcore.xlc.r1[i]
+save v(en) @r.x1.xlc.r1[i]
 * The HBTs heat with a time constant near 5 ns, so the settled current is
 * taken from the end of a 300 ns record, never from an operating point. The
 * collector current is read in the feed coil, which carries nothing else.
 tran 10p 300n 0 20p
-let icoll = -@r.x1.xcore.xlc.r1[i]
+let icoll = -@r.x1.xlc.r1[i]
 wrdata wake.dat icoll v(en)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt stage_driver rfin bias cb out feed vce_gnd byp_gnd vss
+.subckt stage_driver rfin bias cb out feed vce_gnd byp_gnd sup_gnd vss
 
 * INPUT DC BLOCK
 XCin rfin bias cap_cmim w=40.1u l=40.1u              $ 2.42 pF, series part of the input match
@@ -20,12 +20,12 @@ XCcb3 cb byp_gnd cap_cmim w=33u l=33u
 XRdq out feed vss rppd w=2u l=0.5u                    $ 100 ohm across the coil: sets the driver's output resistance and gain
 
 * SUPPLY BYPASS
-XCf1 feed byp_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
-XCf2 feed byp_gnd cap_cmim w=58u l=58u
-XCf3 feed byp_gnd cap_cmim w=58u l=58u
-XCf4 feed byp_gnd cap_cmim w=58u l=58u
+XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
+XCf2 feed sup_gnd cap_cmim w=58u l=58u
+XCf3 feed sup_gnd cap_cmim w=58u l=58u
+XCf4 feed sup_gnd cap_cmim w=58u l=58u
 
 * FEED DAMPER
 XCdp feed damp cap_cmim w=82u l=82u                   $ 10 pF, larger than the bypass so the damper takes the feed resonance
-XRdp damp byp_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
+XRdp damp sup_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
 .ends stage_driver

@@ -1,4 +1,4 @@
-.subckt stage_output in bias cb out trap otap rfout feed vce_gnd byp_gnd vss
+.subckt stage_output in bias cb out trap otap rfout feed vce_gnd byp_gnd sup_gnd vss
 
 * INTER-STAGE NETWORK
 XCis in bias cap_cmim w=14.7u l=14.7u                $ 326 fF series arm of the conjugate match into the CE bases
@@ -45,12 +45,12 @@ XCop rfout vss cap_cmim w=11u l=11u                  $ 184 fF shunt arm turns 50
 XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
 
 * SUPPLY BYPASS
-XCf1 feed byp_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
-XCf2 feed byp_gnd cap_cmim w=58u l=58u
-XCf3 feed byp_gnd cap_cmim w=58u l=58u
-XCf4 feed byp_gnd cap_cmim w=58u l=58u
+XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
+XCf2 feed sup_gnd cap_cmim w=58u l=58u
+XCf3 feed sup_gnd cap_cmim w=58u l=58u
+XCf4 feed sup_gnd cap_cmim w=58u l=58u
 
 * FEED DAMPER
 XCdp feed damp cap_cmim w=82u l=82u                   $ 10 pF, larger than the bypass so the damper takes the feed resonance
-XRdp damp byp_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
+XRdp damp sup_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
 .ends stage_output
