@@ -26,38 +26,38 @@ set wr_singlescale
 set wr_vecnames
 * One collector-emitter difference per distinct pair of nodes, for every HBT
 * of the macro. The arrays share their nodes, so one line covers each array.
-save v(rfout) v(x1.xcore.xdrv.mid) v(x1.ve1) v(x1.drv_out) v(x1.xcore.xout.mid) v(x1.ve2) v(x1.out2) v(x1.xcore.xbm1.refc) v(iref1) v(x1.xcore.xbm1.fc) v(x1.xcore.xbm1.fe) v(x1.xcore.xbm2.refc) v(iref2) v(x1.xcore.xbm2.fc) v(x1.xcore.xbm2.fe) v(x1.xcore.xcas.mirror1) v(x1.xcore.cb1) v(x1.xcore.xcas.emit1) v(vcc1) v(x1.xcore.xcas.ptat1) v(x1.xcore.xcas.casc1) v(x1.xcore.xcas.degen1) v(x1.xcore.xcas.peak1) v(x1.xcore.xcas.kpeak1) v(x1.xcore.xcas.kemit1) v(x1.xcore.xcas.kdegen1) v(x1.xcore.xcas.mirror2) v(x1.xcore.cb2) v(x1.xcore.xcas.emit2) v(vcc2) v(x1.xcore.xcas.ptat2) v(x1.xcore.xcas.casc2) v(x1.xcore.xcas.degen2) v(x1.xcore.xcas.peak2) v(x1.xcore.xcas.kpeak2) v(x1.xcore.xcas.kemit2) v(x1.xcore.xcas.kdegen2)
+save v(rfout) v(x1.xamp.xcore.xdrv.mid) v(x1.xamp.ve1) v(x1.drv_out) v(x1.xamp.xcore.xout.mid) v(x1.xamp.ve2) v(x1.xamp.out2) v(x1.xamp.xcore.xbm1.refc) v(iref1) v(x1.xamp.xcore.xbm1.fc) v(x1.xamp.xcore.xbm1.fe) v(x1.xamp.xcore.xbm2.refc) v(iref2) v(x1.xamp.xcore.xbm2.fc) v(x1.xamp.xcore.xbm2.fe) v(x1.xamp.xcore.xcas.mirror1) v(x1.xamp.xcore.cb1) v(x1.xamp.xcore.xcas.emit1) v(vcc1) v(x1.xamp.xcore.xcas.ptat1) v(x1.xamp.xcore.xcas.casc1) v(x1.xamp.xcore.xcas.degen1) v(x1.xamp.xcore.xcas.peak1) v(x1.xamp.xcore.xcas.kpeak1) v(x1.xamp.xcore.xcas.kemit1) v(x1.xamp.xcore.xcas.kdegen1) v(x1.xamp.xcore.xcas.mirror2) v(x1.xamp.xcore.cb2) v(x1.xamp.xcore.xcas.emit2) v(vcc2) v(x1.xamp.xcore.xcas.ptat2) v(x1.xamp.xcore.xcas.casc2) v(x1.xamp.xcore.xcas.degen2) v(x1.xamp.xcore.xcas.peak2) v(x1.xamp.xcore.xcas.kpeak2) v(x1.xamp.xcore.xcas.kemit2) v(x1.xamp.xcore.xcas.kdegen2)
 tran 1p 25n 0 1p
-let vce_driver_ce = v(x1.xcore.xdrv.mid) - v(x1.ve1)
-let vce_driver_cb = v(x1.drv_out) - v(x1.xcore.xdrv.mid)
-let vce_output_ce = v(x1.xcore.xout.mid) - v(x1.ve2)
-let vce_output_cb = v(x1.out2) - v(x1.xcore.xout.mid)
-let vce_bm1_ref = v(x1.xcore.xbm1.refc)
-let vce_bm1_drop = v(iref1) - v(x1.xcore.xbm1.refc)
-let vce_bm1_follower = v(x1.xcore.xbm1.fc) - v(x1.xcore.xbm1.fe)
-let vce_bm2_ref = v(x1.xcore.xbm2.refc)
-let vce_bm2_drop = v(iref2) - v(x1.xcore.xbm2.refc)
-let vce_bm2_follower = v(x1.xcore.xbm2.fc) - v(x1.xcore.xbm2.fe)
-let vce_cas1_copy = v(x1.xcore.xcas.mirror1)
-let vce_cas1_replica = v(x1.xcore.cb1) - v(x1.xcore.xcas.emit1)
-let vce_cas1_follower = v(vcc1) - v(x1.xcore.xcas.emit1)
-let vce_cas1_sink = v(x1.xcore.xcas.emit1)
-let vce_cas1_cascode = v(x1.xcore.xcas.ptat1) - v(x1.xcore.xcas.casc1)
-let vce_cas1_widlar = v(x1.xcore.xcas.casc1) - v(x1.xcore.xcas.degen1)
-let vce_cas1_diode = v(x1.xcore.xcas.peak1)
-let vce_cas1_keeper_diode = v(x1.xcore.xcas.kpeak1)
-let vce_cas1_keeper_widlar = v(x1.xcore.xcas.kemit1) - v(x1.xcore.xcas.kdegen1)
-let vce_cas1_keeper_replica = v(x1.xcore.cb1) - v(x1.xcore.xcas.kemit1)
-let vce_cas2_copy = v(x1.xcore.xcas.mirror2)
-let vce_cas2_replica = v(x1.xcore.cb2) - v(x1.xcore.xcas.emit2)
-let vce_cas2_follower = v(vcc2) - v(x1.xcore.xcas.emit2)
-let vce_cas2_sink = v(x1.xcore.xcas.emit2)
-let vce_cas2_cascode = v(x1.xcore.xcas.ptat2) - v(x1.xcore.xcas.casc2)
-let vce_cas2_widlar = v(x1.xcore.xcas.casc2) - v(x1.xcore.xcas.degen2)
-let vce_cas2_diode = v(x1.xcore.xcas.peak2)
-let vce_cas2_keeper_diode = v(x1.xcore.xcas.kpeak2)
-let vce_cas2_keeper_widlar = v(x1.xcore.xcas.kemit2) - v(x1.xcore.xcas.kdegen2)
-let vce_cas2_keeper_replica = v(x1.xcore.cb2) - v(x1.xcore.xcas.kemit2)
+let vce_driver_ce = v(x1.xamp.xcore.xdrv.mid) - v(x1.xamp.ve1)
+let vce_driver_cb = v(x1.drv_out) - v(x1.xamp.xcore.xdrv.mid)
+let vce_output_ce = v(x1.xamp.xcore.xout.mid) - v(x1.xamp.ve2)
+let vce_output_cb = v(x1.xamp.out2) - v(x1.xamp.xcore.xout.mid)
+let vce_bm1_ref = v(x1.xamp.xcore.xbm1.refc)
+let vce_bm1_drop = v(iref1) - v(x1.xamp.xcore.xbm1.refc)
+let vce_bm1_follower = v(x1.xamp.xcore.xbm1.fc) - v(x1.xamp.xcore.xbm1.fe)
+let vce_bm2_ref = v(x1.xamp.xcore.xbm2.refc)
+let vce_bm2_drop = v(iref2) - v(x1.xamp.xcore.xbm2.refc)
+let vce_bm2_follower = v(x1.xamp.xcore.xbm2.fc) - v(x1.xamp.xcore.xbm2.fe)
+let vce_cas1_copy = v(x1.xamp.xcore.xcas.mirror1)
+let vce_cas1_replica = v(x1.xamp.xcore.cb1) - v(x1.xamp.xcore.xcas.emit1)
+let vce_cas1_follower = v(vcc1) - v(x1.xamp.xcore.xcas.emit1)
+let vce_cas1_sink = v(x1.xamp.xcore.xcas.emit1)
+let vce_cas1_cascode = v(x1.xamp.xcore.xcas.ptat1) - v(x1.xamp.xcore.xcas.casc1)
+let vce_cas1_widlar = v(x1.xamp.xcore.xcas.casc1) - v(x1.xamp.xcore.xcas.degen1)
+let vce_cas1_diode = v(x1.xamp.xcore.xcas.peak1)
+let vce_cas1_keeper_diode = v(x1.xamp.xcore.xcas.kpeak1)
+let vce_cas1_keeper_widlar = v(x1.xamp.xcore.xcas.kemit1) - v(x1.xamp.xcore.xcas.kdegen1)
+let vce_cas1_keeper_replica = v(x1.xamp.xcore.cb1) - v(x1.xamp.xcore.xcas.kemit1)
+let vce_cas2_copy = v(x1.xamp.xcore.xcas.mirror2)
+let vce_cas2_replica = v(x1.xamp.xcore.cb2) - v(x1.xamp.xcore.xcas.emit2)
+let vce_cas2_follower = v(vcc2) - v(x1.xamp.xcore.xcas.emit2)
+let vce_cas2_sink = v(x1.xamp.xcore.xcas.emit2)
+let vce_cas2_cascode = v(x1.xamp.xcore.xcas.ptat2) - v(x1.xamp.xcore.xcas.casc2)
+let vce_cas2_widlar = v(x1.xamp.xcore.xcas.casc2) - v(x1.xamp.xcore.xcas.degen2)
+let vce_cas2_diode = v(x1.xamp.xcore.xcas.peak2)
+let vce_cas2_keeper_diode = v(x1.xamp.xcore.xcas.kpeak2)
+let vce_cas2_keeper_widlar = v(x1.xamp.xcore.xcas.kemit2) - v(x1.xamp.xcore.xcas.kdegen2)
+let vce_cas2_keeper_replica = v(x1.xamp.xcore.cb2) - v(x1.xamp.xcore.xcas.kemit2)
 wrdata pout.dat v(rfout) vce_driver_ce vce_driver_cb vce_output_ce vce_output_cb vce_bm1_ref vce_bm1_drop vce_bm1_follower vce_bm2_ref vce_bm2_drop vce_bm2_follower vce_cas1_copy vce_cas1_replica vce_cas1_follower vce_cas1_sink vce_cas1_cascode vce_cas1_widlar vce_cas1_diode vce_cas1_keeper_diode vce_cas1_keeper_widlar vce_cas1_keeper_replica vce_cas2_copy vce_cas2_replica vce_cas2_follower vce_cas2_sink vce_cas2_cascode vce_cas2_widlar vce_cas2_diode vce_cas2_keeper_diode vce_cas2_keeper_widlar vce_cas2_keeper_replica
 .endc
 .end

@@ -21,7 +21,7 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 .control
 set wr_singlescale
 set wr_vecnames
-sp lin 237 1e9 60e9
+sp dec 100 1e9 61e9
 wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -1,22 +1,24 @@
 .include models/coil.lib
 .include cells/romvane_core.sp
 
-.subckt romvane_pa rfin rfout vcc1 vcc2 vddl en iref1 iref2 vss
-Xcore drv_in drv_out st2_in out2 trap2 otap rfout vcc1 vcc2 vddl en iref1 iref2
+* The amplifier with the inter-stage line open between the driver's collector
+* (drv_out) and the line's start (line_in), so a bench can look into each side.
+.subckt romvane_open rfin rfout vcc1 vcc2 vddl en iref1 iref2 drv_out line_in vss
+Xcore drv_in drv_out st2_in out2 trap2 htap otap rfout vcc1 vcc2 vddl en iref1 iref2
 + ve1 vb1 vs1 ve2 vb2 vs2 vss romvane_core
 
 * INPUT MATCH
-Xlin rfin drv_in coil l=407p                          $ resonates the driver input, Q about 1.3
+Xlin rfin drv_in coil l=30p                           $ cancels the input's residual capacitance
 
 * DRIVER COILS AND GROUND LOOPS
-Xle1 ve1 ve1_loop coil l=60p                          $ degeneration: about 50 ohm real part at the driver input
+Xle1 ve1 ve1_loop coil l=40p                          $ degeneration: with the shunt feedback, 50 ohm at the driver input
 Lve1 ve1_loop vss 4p                                  $ emitter loop, 8 um
 Lvb1 vb1 vss 3p                                       $ CB bypass loop, split caps at each CB device
 Lvs1 vs1 vss 10p                                      $ supply bypass loop, 20 um across the bypass
-Xld drv_out vcc1 coil l=141p                          $ shunt arm of the conjugate match and the driver's feed
+Xld drv_out vcc1 coil l=400p                          $ shunt arm of the conjugate match and the driver's feed
 
 * INTER-STAGE LINE
-Rw_is drv_out is_mid 0.3
+Rw_is line_in is_mid 0.3
 Lw_is is_mid st2_in 20p                               $ 40 um from the driver collector to the series cap
 
 * OUTPUT COILS AND GROUND LOOPS
@@ -24,9 +26,10 @@ Xle2 ve2 ve2_loop coil l=15p                          $ degeneration: trims gain
 Lve2 ve2_loop vss 15p                                 $ emitter loop, 30 um along the CE array
 Lvb2 vb2 vss 4p                                       $ CB bypass loop, split caps at each CB device
 Lvs2 vs2 vss 10p                                      $ supply bypass loop, 20 um across the bypass
-Xlc out2 vcc2 coil l=88p                              $ resonates the collector capacitance and the trap, and feeds the stack
+Xlc out2 vcc2 coil l=85p                              $ resonates the collector, trap and damper capacitance, and feeds the stack
 Xlt out2 trap2 coil l=60p                             $ second-harmonic trap, series resonant at 48 GHz
-Xls otap rfout coil l=120p                            $ series arm of the 32 ohm load-line match
+Xlh out2 htap coil l=35p                              $ harmonic damper tap: with 100 fF and 8 ohm, low impedance from 72 to 96 GHz
+Xls otap rfout coil l=180p                            $ series arm of the load-line match: 50 ohm to 32 ohm, 27 ohm with the tank losses
 
 * WIRE LOADS AT THE COIL TAPS
 Cw_drv_in drv_in vss 5f
@@ -35,4 +38,8 @@ Cw_st2_in st2_in vss 8f
 Cw_out2 out2 vss 10f
 Cw_otap otap vss 5f
 Cw_rfout rfout vss 5f
+.ends romvane_open
+
+.subckt romvane_pa rfin rfout vcc1 vcc2 vddl en iref1 iref2 vss
+Xamp rfin rfout vcc1 vcc2 vddl en iref1 iref2 drv_out drv_out vss romvane_open
 .ends romvane_pa

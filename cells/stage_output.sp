@@ -1,9 +1,9 @@
-.subckt stage_output in bias cb out trap otap rfout feed vce_gnd byp_gnd sup_gnd vss
+.subckt stage_output in bias cb out trap htap otap rfout feed vce_gnd byp_gnd sup_gnd vss
 
 * INTER-STAGE NETWORK
-XCis in bias cap_cmim w=14.7u l=14.7u                $ 326 fF series arm of the conjugate match into the CE bases
-XRsh bias shunt vss rppd w=40u l=0.81u                $ 7 ohm shunt takes part of the drive: sets S21 near 18 dB and damps the CE base
-XCsh shunt byp_gnd cap_cmim w=36u l=36u              $ 2 pF keeps the shunt off the bias at DC
+XCis in bias cap_cmim w=37u l=37u                    $ 2 pF series arm: with the 400 pH shunt coil it gives the driver the conjugate of the CE bases
+*XRsh bias shunt vss rppd w=40u l=0.81u                $ 7 ohm shunt takes part of the drive: sets S21 near 18 dB and damps the CE base
+*XCsh shunt byp_gnd cap_cmim w=36u l=36u              $ 2 pF keeps the shunt off the bias at DC
 
 * CE ARRAY
 XQce1 mid bias vce_gnd vss npn13G2 Nx=4     $ 10 x Nx=4: 26 mA at 0.65 mA per emitter, near peak fT
@@ -41,8 +41,12 @@ XCcb10 cb byp_gnd cap_cmim w=26u l=26u
 
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
-XCop rfout vss cap_cmim w=11u l=11u                  $ 184 fF shunt arm turns 50 ohm into the 20 ohm load line
+XCop rfout vss cap_cmim w=8u l=8u                    $ 100 fF shunt arm of the load-line match
 XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
+
+* HARMONIC DAMPER
+XCh htap hdamp cap_cmim w=8u l=8u                   $ 100 fF with the 35 pH tap coil: series resonant near 85 GHz, 470 ohm at 24 GHz
+XRh hdamp byp_gnd vss rppd w=20u l=0.35u              $ 8 ohm: holds the collector near 10 ohm from 72 to 96 GHz
 
 * SUPPLY BYPASS
 XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
@@ -51,6 +55,13 @@ XCf3 feed sup_gnd cap_cmim w=58u l=58u
 XCf4 feed sup_gnd cap_cmim w=58u l=58u
 
 * FEED DAMPER
-XCdp feed damp cap_cmim w=82u l=82u                   $ 10 pF, larger than the bypass so the damper takes the feed resonance
-XRdp damp sup_gnd vss rppd w=40u l=0.5u               $ 5 ohm, near sqrt(0.5 nH / 20 pF) of the feed resonance
+XCdp1 feed damp cap_cmim w=58u l=58u                 $ 8 x 5 pF, twice the bypass, so the damper takes the feed resonance
+XCdp2 feed damp cap_cmim w=58u l=58u
+XCdp3 feed damp cap_cmim w=58u l=58u
+XCdp4 feed damp cap_cmim w=58u l=58u
+XCdp5 feed damp cap_cmim w=58u l=58u
+XCdp6 feed damp cap_cmim w=58u l=58u
+XCdp7 feed damp cap_cmim w=58u l=58u
+XCdp8 feed damp cap_cmim w=58u l=58u
+XRdp damp sup_gnd vss rppd w=46u l=0.5u               $ 4.3 ohm, the damping optimum for 0.5 nH against 20 pF and 40 pF
 .ends stage_output
