@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam pout pulse wake biasloop standby pdc interstage
 
-.PHONY: run test unit signoff pae plots corners
+.PHONY: run test unit signoff pae plots corners crossings powerup
 
 # Every bench at typical, with the mismatch samples its rows ask for, then the table
 # of rows that signoff sim leaves
@@ -33,6 +33,82 @@ corners:
 	done; wait
 	@cat build/corners/*.log | grep -E "^(sparam|pout|wake) "
 
+# CROSSINGS
+# Run once a revision, outside CI, each with the shortest bench that shows it.
+# benches/crossings.toml holds the corners with mixed passives and the 120 GHz
+# bench; the other crossings move one parameter of a locked corner.
+CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_1v8 slow_cold_2v2 slow_hot_vsplit_up fast_cold_vsplit_down \
+  fast_cold_3dbm fast_cold_loops_x2 fast_cold_coils_x2 tt_120ghz fast_cold_120ghz
+CROSSING_JOBS ?= 6
+
+crossing.slow_hot_bcs: BENCHES = sparam pout
+crossing.slow_hot_bcs: CORNER = slow_hot_bcs
+crossing.fast_cold_wcs: BENCHES = sparam pout
+crossing.fast_cold_wcs: CORNER = fast_cold_wcs
+crossing.fast_hot_1v8: BENCHES = pout
+crossing.fast_hot_1v8: CORNER = fast_hot
+crossing.fast_hot_1v8: AT = --at vdd=1.8
+crossing.slow_cold_2v2: BENCHES = pout
+crossing.slow_cold_2v2: CORNER = slow_cold
+crossing.slow_cold_2v2: AT = --at vdd=2.2
+crossing.slow_hot_vsplit_up: BENCHES = pout
+crossing.slow_hot_vsplit_up: CORNER = slow_hot
+crossing.slow_hot_vsplit_up: AT = --at vsplit=0.4
+crossing.fast_cold_vsplit_down: BENCHES = pout
+crossing.fast_cold_vsplit_down: CORNER = fast_cold
+crossing.fast_cold_vsplit_down: AT = --at vsplit=-0.4
+crossing.fast_cold_3dbm: BENCHES = pout
+crossing.fast_cold_3dbm: CORNER = fast_cold
+crossing.fast_cold_3dbm: AT = --at pin_dbm=3
+crossing.fast_cold_loops_x2: BENCHES = xing_sparam
+crossing.fast_cold_loops_x2: CORNER = fast_cold
+crossing.fast_cold_loops_x2: AT = --at loop_scale=2
+crossing.fast_cold_coils_x2: BENCHES = xing_sparam
+crossing.fast_cold_coils_x2: CORNER = fast_cold
+crossing.fast_cold_coils_x2: AT = --at loop_scale=2 --at coil_scale=2
+crossing.tt_120ghz: BENCHES = xing_sparam
+crossing.tt_120ghz: CORNER = tt
+crossing.fast_cold_120ghz: BENCHES = xing_sparam
+crossing.fast_cold_120ghz: CORNER = fast_cold
+
+# One line a crossing: PASS, FAIL with the rows it misses, or ERROR with the
+# failed run. Stretch rows gate nothing and are left out.
+define CROSSING_LINE
+/^row [a-z0-9_]+, missed/ {
+  row = $$2; sub(/,$$/, "", row)
+  if (row ~ /_stretch$$/) next
+  text = $$0; sub(/^[^:]*: /, "", text); sub(/\) at .*$$/, ")", text)
+  missed = missed "; missed " row " " text
+  next
+}
+/^row / { next }
+/^SIGNOFF ERROR/ { figures = $$0; error = 1 }
+/^[a-z0-9_]+ [^:]*: / {
+  text = $$0; sub(/^[^:]*: /, "", text)
+  if (text ~ /; see /) error = 1
+  figures = figures (figures ? " | " : "") $$1 ": " text
+}
+END {
+  verdict = (error || !figures) ? "ERROR" : (missed ? "FAIL" : "PASS")
+  printf "%-22s %-5s %s%s\n", name, verdict, figures, missed
+}
+endef
+export CROSSING_LINE
+
+crossings:
+	@$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix crossing.,$(CROSSINGS))
+	@cat $(foreach name,$(CROSSINGS),build/crossings/$(name).line)
+
+crossing.%:
+	@mkdir -p build/crossings
+	@signoff sim benches/crossings.toml $(BENCHES) --corner $(CORNER) $(AT) --samples 0 -j 1 \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	awk -v name=$* "$$CROSSING_LINE" build/crossings/$*.log > build/crossings/$*.line
+
+# Power-up order, outside CI: VCC2 ramps up with VCC1 held at 0 V and EN low
+powerup:
+	signoff sim benches/powerup.toml powerup --corner fast_hot --samples 0 --out build/powerup
+
 # The datasheet plots in doc/, from the records that `make run` leaves (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
@@ -53,3 +129,12 @@ signoff:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1 ;; esac; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# LAYOUT
+# The drawn core, build/gds/romvane_core.gds, which signoff/romvane_core.toml checks
+.PHONY: layout gds
+
+layout gds:
+	$(PYTHON_EXE) layout/romvane_core.py
+
+signoff: layout

@@ -9,8 +9,10 @@ Romvane output power and peak Vce for 0 dBm at 24 GHz
 VEN en_src 0 {vddl}
 REN en_src en 100
 VGB gate_b 0 0
-XG1 iref1 gate_b vgen 0 iref_gen iset=0.58m
-XG2 iref2 gate_b vgen 0 iref_gen iset=0.65m
+XG1 gen1 gate_b vgen 0 iref_gen iset=0.58m
+XG2 gen2 gate_b vgen 0 iref_gen iset=0.65m
+VM1 gen1 iref1 0
+VM2 gen2 iref2 0
 
 * RF SOURCE AND LOAD
 * The generator's envelope rises over 2 ns, as a real source does, so the
@@ -26,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 * One collector-emitter difference per distinct pair of nodes, for every HBT
 * of the macro. The arrays share their nodes, so one line covers each array.
-save v(rfout) v(x1.xamp.xcore.xdrv.mid) v(x1.xamp.ve1) v(x1.drv_out) v(x1.xamp.xcore.xout.mid) v(x1.xamp.ve2) v(x1.xamp.out2) v(x1.xamp.xcore.xbm1.refc) v(iref1) v(x1.xamp.xcore.xbm1.fc) v(x1.xamp.xcore.xbm1.fe) v(x1.xamp.xcore.xbm2.refc) v(iref2) v(x1.xamp.xcore.xbm2.fc) v(x1.xamp.xcore.xbm2.fe) v(x1.xamp.xcore.xcas.mirror1) v(x1.xamp.xcore.cb1) v(x1.xamp.xcore.xcas.emit1) v(vcc1) v(x1.xamp.xcore.xcas.ptat1) v(x1.xamp.xcore.xcas.casc1) v(x1.xamp.xcore.xcas.degen1) v(x1.xamp.xcore.xcas.peak1) v(x1.xamp.xcore.xcas.kpeak1) v(x1.xamp.xcore.xcas.kemit1) v(x1.xamp.xcore.xcas.kdegen1) v(x1.xamp.xcore.xcas.mirror2) v(x1.xamp.xcore.cb2) v(x1.xamp.xcore.xcas.emit2) v(vcc2) v(x1.xamp.xcore.xcas.ptat2) v(x1.xamp.xcore.xcas.casc2) v(x1.xamp.xcore.xcas.degen2) v(x1.xamp.xcore.xcas.peak2) v(x1.xamp.xcore.xcas.kpeak2) v(x1.xamp.xcore.xcas.kemit2) v(x1.xamp.xcore.xcas.kdegen2)
+save v(rfout) i(v1) i(v2) v(vddl) i(vl) i(vm1) i(vm2) v(x1.xamp.xcore.xdrv.mid) v(x1.xamp.ve1) v(x1.drv_out) v(x1.xamp.xcore.xout.mid) v(x1.xamp.ve2) v(x1.xamp.out2) v(x1.xamp.xcore.xbm1.refc) v(iref1) v(x1.xamp.xcore.xbm1.fc) v(x1.xamp.xcore.xbm1.fe) v(x1.xamp.xcore.xbm2.refc) v(iref2) v(x1.xamp.xcore.xbm2.fc) v(x1.xamp.xcore.xbm2.fe) v(x1.xamp.xcore.xcas.mirror1) v(x1.xamp.xcore.cb1) v(x1.xamp.xcore.xcas.emit1) v(vcc1) v(x1.xamp.xcore.xcas.ptat1) v(x1.xamp.xcore.xcas.casc1) v(x1.xamp.xcore.xcas.degen1) v(x1.xamp.xcore.xcas.peak1) v(x1.xamp.xcore.xcas.kpeak1) v(x1.xamp.xcore.xcas.kemit1) v(x1.xamp.xcore.xcas.kdegen1) v(x1.xamp.xcore.xcas.mirror2) v(x1.xamp.xcore.cb2) v(x1.xamp.xcore.xcas.emit2) v(vcc2) v(x1.xamp.xcore.xcas.ptat2) v(x1.xamp.xcore.xcas.casc2) v(x1.xamp.xcore.xcas.degen2) v(x1.xamp.xcore.xcas.peak2) v(x1.xamp.xcore.xcas.kpeak2) v(x1.xamp.xcore.xcas.kemit2) v(x1.xamp.xcore.xcas.kdegen2)
 tran 1p 25n 0 1p
 let vce_driver_ce = v(x1.xamp.xcore.xdrv.mid) - v(x1.xamp.ve1)
 let vce_driver_cb = v(x1.drv_out) - v(x1.xamp.xcore.xdrv.mid)
@@ -58,6 +60,6 @@ let vce_cas2_diode = v(x1.xamp.xcore.xcas.peak2)
 let vce_cas2_keeper_diode = v(x1.xamp.xcore.xcas.kpeak2)
 let vce_cas2_keeper_widlar = v(x1.xamp.xcore.xcas.kemit2) - v(x1.xamp.xcore.xcas.kdegen2)
 let vce_cas2_keeper_replica = v(x1.xamp.xcore.cb2) - v(x1.xamp.xcore.xcas.kemit2)
-wrdata pout.dat v(rfout) vce_driver_ce vce_driver_cb vce_output_ce vce_output_cb vce_bm1_ref vce_bm1_drop vce_bm1_follower vce_bm2_ref vce_bm2_drop vce_bm2_follower vce_cas1_copy vce_cas1_replica vce_cas1_follower vce_cas1_sink vce_cas1_cascode vce_cas1_widlar vce_cas1_diode vce_cas1_keeper_diode vce_cas1_keeper_widlar vce_cas1_keeper_replica vce_cas2_copy vce_cas2_replica vce_cas2_follower vce_cas2_sink vce_cas2_cascode vce_cas2_widlar vce_cas2_diode vce_cas2_keeper_diode vce_cas2_keeper_widlar vce_cas2_keeper_replica
+wrdata pout.dat v(rfout) v(vcc1) i(v1) v(vcc2) i(v2) v(vddl) i(vl) v(iref1) i(vm1) v(iref2) i(vm2) vce_driver_ce vce_driver_cb vce_output_ce vce_output_cb vce_bm1_ref vce_bm1_drop vce_bm1_follower vce_bm2_ref vce_bm2_drop vce_bm2_follower vce_cas1_copy vce_cas1_replica vce_cas1_follower vce_cas1_sink vce_cas1_cascode vce_cas1_widlar vce_cas1_diode vce_cas1_keeper_diode vce_cas1_keeper_widlar vce_cas1_keeper_replica vce_cas2_copy vce_cas2_replica vce_cas2_follower vce_cas2_sink vce_cas2_cascode vce_cas2_widlar vce_cas2_diode vce_cas2_keeper_diode vce_cas2_keeper_widlar vce_cas2_keeper_replica
 .endc
 .end

@@ -1,7 +1,8 @@
 Romvane S-parameters from 1 to 60 GHz
 .include benches/harness.sp
 .include cells/romvane_pa.sp
-.param vsplit=0
+.param vsplit=0 fstop=61e9
+.csparam fstop={fstop}
 
 .include benches/supplies.sp
 
@@ -21,7 +22,8 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 .control
 set wr_singlescale
 set wr_vecnames
-sp dec 100 1e9 61e9
+* A decade sweep stops at its last point below fstop, so 61 GHz takes in 60.3 GHz
+sp dec 100 1e9 $&fstop
 wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

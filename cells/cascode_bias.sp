@@ -19,8 +19,8 @@ XFOLLOW1 vcc1 ptat1 emit1 vss npn13G2 Nx=1
 XSINK1 emit1 diode1 vss vss npn13G2 Nx=10
 
 * STACK 1 PTAT CORE
-* 3276 ohm: PTAT drop below vcc1, centers the CB Vce on 1.15 V over all corners
-XPTAT1 vcc1 ptat1 vss rppd w=1u l=12.405u
+* 1.4 kohm: PTAT drop below vcc1, CB Vce near 1.0 V, CE base-collector reverse biased at slow_hot
+XPTAT1 vcc1 ptat1 vss rppd w=1u l=5.2u
 * Nx=1: takes one Vbe off the Widlar collectors to keep their Vce below 1.3 V
 XCASC1 ptat1 ptat1 casc1 vss npn13G2 Nx=1
 * 4 x Nx=9: 36 emitters at about 2.5 uA each against the Nx=1 input diode
@@ -54,13 +54,14 @@ XKWIDLAR1 kemit1 kpeak1 kdegen1 vss npn13G2 Nx=6
 XKDEGEN1 kdegen1 vss vss rhigh w=0.5u l=52.318u
 * Nx=1: keeps the keeper Widlar collector one Vbe below cb1
 XKREPLICA1 cb1 cb1 kemit1 vss npn13G2 Nx=1
-* 1.28 Mohm: matches the enabled PTAT drop within 20 mV
-XKLOAD1 vcc1 cb1 vss rhigh w=0.5u l=53.512u b=7
+* 0.55 Mohm: matches the enabled PTAT drop
+XKLOAD1 vcc1 cb1 vss rhigh w=0.5u l=23.07u b=7
 
 * STACK 2 FEED (VCC2, OUTPUT)
-* 12 x 10 um at L=0.4 um: 0.34 to 0.68 mA, at the edge of saturation with the 0.22 V cold drop
-XFEED2 cb2 mirror2 vcc2 vcc2 sg13_hv_pmos w=120u l=0.4u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
-* 3 x 10 um: 1:4 mirror input
+* 36 x 10 um at L=0.4 um: 1 to 2 mA. The saturated output CB draws base current at its trough, and a
+* weaker feed let cb2 sag 0.2 V at fast_cold, which raised the CB peak by as much.
+XFEED2 cb2 mirror2 vcc2 vcc2 sg13_hv_pmos w=360u l=0.4u ng=36 ad=68.4p as=77.4p pd=373.8u ps=435.6u
+* 3 x 10 um: 1:12 mirror input
 XMIRROR2 mirror2 mirror2 vcc2 vcc2 sg13_hv_pmos w=30u l=0.4u ng=3 ad=7.2p as=7.2p pd=41.4u ps=41.4u
 * Nx=3: fast mirror gate at wake
 XCOPY2 mirror2 diode2 vss vss npn13G2 Nx=3
@@ -77,8 +78,8 @@ XSINK2A emit2 diode2 vss vss npn13G2 Nx=10
 XSINK2B emit2 diode2 vss vss npn13G2 Nx=10
 
 * STACK 2 PTAT CORE
-* 3212 ohm: PTAT drop below vcc2, slightly less than stack 1 for the larger base-current sag
-XPTAT2 vcc2 ptat2 vss rppd w=1u l=12.157u
+* 1 kohm: PTAT drop below vcc2, CB Vce 0.92 V at slow_hot and 1.02 V at fast_cold, CE base-collector reverse biased at slow_hot
+XPTAT2 vcc2 ptat2 vss rppd w=1u l=3.6u
 * Nx=1: Widlar collectors one Vbe down
 XCASC2 ptat2 ptat2 casc2 vss npn13G2 Nx=1
 * 4 x Nx=9: 36 emitters against the Nx=1 input diode
@@ -111,8 +112,8 @@ XKWIDLAR2 kemit2 kpeak2 kdegen2 vss npn13G2 Nx=6
 XKDEGEN2 kdegen2 vss vss rhigh w=0.5u l=52.318u
 * Nx=1: keeper Widlar collector one Vbe below cb2
 XKREPLICA2 cb2 cb2 kemit2 vss npn13G2 Nx=1
-* 1.28 Mohm: matches the enabled PTAT drop within 20 mV
-XKLOAD2 vcc2 cb2 vss rhigh w=0.5u l=53.512u b=7
+* 0.4 Mohm: matches the enabled PTAT drop
+XKLOAD2 vcc2 cb2 vss rhigh w=0.5u l=16.66u b=7
 
 * VCC2 LEVEL SHIFTER
 * vcc2 can sit 0.4 V above the VCC1 logic, so the stack-2 switch and release gates are
@@ -122,5 +123,13 @@ XSHIFTN1 dis2 en_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4
 XSHIFTN2 en2 dis_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSHIFTP1 dis2 en2 vcc2 vcc2 sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSHIFTP2 en2 dis2 vcc2 vcc2 sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* LATCH DEFAULT
+* With VCC1 absent both inputs sit at 0 V and the latch alone could hold stack 2 enabled
+* (249 uA from VCC2 at fast_hot). These two set standby from vcc2 whenever en_h is low.
+* 0.5/2 um PMOS: only beats leakage, and stays off with en_h at VCC1 up to 0.4 V below vcc2
+XDEFAULT1 dis2 en_h vcc2 vcc2 sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.5/1 um NMOS: en2 follows dis2 low, so neither node floats
+XDEFAULT2 en2 dis2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends cascode_bias

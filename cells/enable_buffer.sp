@@ -9,9 +9,13 @@ xinvn2 enl enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xinvp2 enl enb vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ONE-SHOT
-* 39 k x 100 fF: the delayed enable crosses mid-rail 3 ns after en, and kick_b holds the switches on for about 4.5 ns
-xrdelay enl delay vss rhigh w=0.5u l=12u
-xcdelay delay vss cap_cmim w=8.16u l=8.16u
+* 32 k rppd x 0.36 pF: kick_b holds the switches on for 9.3 ns (fast_cold) to 15.6 ns (slow corners), about
+* twice what the driver's 3 pF CE base needs (3.8 ns at fast_cold, 8.6 ns at slow_hot, where the switch
+* charges it at its saturation current). rppd spreads far less than rhigh over corners and heat.
+xrdelay enl delay vss rppd w=0.5u l=20u b=2
+xcdelay delay vss cap_cmim w=15.5u l=15.5u
+* 2 um: empties the delay node within 2 ns of EN falling, so a short EN-low gap still ends with a full kick
+xrearm delay enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * minimum size, it only senses the slow ramp
 xinvn3 delayb delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvp3 delayb delay vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -1,21 +1,21 @@
 .subckt stage_driver rfin bias cb out feed vce_gnd byp_gnd sup_gnd vss
 
 * INPUT DC BLOCK
-XCin rfin bias cap_cmim w=40.1u l=40.1u              $ 2.42 pF, series part of the input match
+XCin rfin bias cap_cmim w=40.1u l=40.1u              $ 2.42 pF DC block, 2.7 ohm at 24 GHz
 
 * CE ARRAY
-XQce mid bias vce_gnd vss npn13G2 Nx=6              $ Nx=6: 3.5 mA at 0.58 mA per emitter, enough swing to saturate the output stage at slow_hot
+XQce1 mid bias vce_gnd vss npn13G2 Nx=3             $ 2 x Nx=3: 3.5 mA at 0.58 mA per emitter, enough to saturate the output stage at slow_hot
+XQce2 mid bias vce_gnd vss npn13G2 Nx=3
 
 * CB ARRAY WITH SPLIT BYPASS
-XQcb out cb mid vss npn13G2 Nx=6                    $ same as the CE device
-XCcb cb byp_gnd cap_cmim w=33u l=33u                $ 1.6 pF, placed against the CB device for a short loop
+XQcb1 out cb mid vss npn13G2 Nx=3                   $ same units as the CE array
+XQcb2 out cb mid vss npn13G2 Nx=3
+XCcb1 cb byp_gnd cap_cmim w=23.5u l=23.5u           $ 0.8 pF per CB device, placed against it for a short loop
+XCcb2 cb byp_gnd cap_cmim w=23.5u l=23.5u
 
 * FEEDBACK
-XRfb out fbk vss rppd w=2u l=0.423u                  $ 90 ohm shunt feedback: sets S21 near 20 dB, the input near 50 ohm and the output near 20 ohm
+XRfb out fbk vss rppd w=3u l=1.462u                  $ 150 ohm shunt feedback: sets the driver's gain, the input near 50 ohm and the output near 25 ohm
 XCfb fbk bias cap_cmim w=20u l=20u                   $ 0.6 pF DC block, under 11 ohm at 24 GHz
-
-* COLLECTOR LOAD
-*XRdq out feed vss rppd w=2u l=0.5u                    $ 100 ohm across the coil: sets the driver's output resistance and gain
 
 * SUPPLY BYPASS
 XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH

@@ -2,8 +2,6 @@
 
 * INTER-STAGE NETWORK
 XCis in bias cap_cmim w=37u l=37u                    $ 2 pF series arm: with the 400 pH shunt coil it gives the driver the conjugate of the CE bases
-*XRsh bias shunt vss rppd w=40u l=0.81u                $ 7 ohm shunt takes part of the drive: sets S21 near 18 dB and damps the CE base
-*XCsh shunt byp_gnd cap_cmim w=36u l=36u              $ 2 pF keeps the shunt off the bias at DC
 
 * CE ARRAY
 XQce1 mid bias vce_gnd vss npn13G2 Nx=4     $ 10 x Nx=4: 26 mA at 0.65 mA per emitter, near peak fT
@@ -28,16 +26,18 @@ XQcb7 out cb mid vss npn13G2 Nx=4
 XQcb8 out cb mid vss npn13G2 Nx=4
 XQcb9 out cb mid vss npn13G2 Nx=4
 XQcb10 out cb mid vss npn13G2 Nx=4
-XCcb1 cb byp_gnd cap_cmim w=26u l=26u       $ 1 pF per CB device, placed against it for a short loop
-XCcb2 cb byp_gnd cap_cmim w=26u l=26u
-XCcb3 cb byp_gnd cap_cmim w=26u l=26u
-XCcb4 cb byp_gnd cap_cmim w=26u l=26u
-XCcb5 cb byp_gnd cap_cmim w=26u l=26u
-XCcb6 cb byp_gnd cap_cmim w=26u l=26u
-XCcb7 cb byp_gnd cap_cmim w=26u l=26u
-XCcb8 cb byp_gnd cap_cmim w=26u l=26u
-XCcb9 cb byp_gnd cap_cmim w=26u l=26u
-XCcb10 cb byp_gnd cap_cmim w=26u l=26u
+* 0.26 pF per CB device, placed against it. With the 4 pH return the base stays capacitive up to
+* 49 GHz, which keeps K above 1.5 at fast_cold with the loop doubled; 1 pF left it at 0.4.
+XCcb1 cb byp_gnd cap_cmim w=13u l=13u
+XCcb2 cb byp_gnd cap_cmim w=13u l=13u
+XCcb3 cb byp_gnd cap_cmim w=13u l=13u
+XCcb4 cb byp_gnd cap_cmim w=13u l=13u
+XCcb5 cb byp_gnd cap_cmim w=13u l=13u
+XCcb6 cb byp_gnd cap_cmim w=13u l=13u
+XCcb7 cb byp_gnd cap_cmim w=13u l=13u
+XCcb8 cb byp_gnd cap_cmim w=13u l=13u
+XCcb9 cb byp_gnd cap_cmim w=13u l=13u
+XCcb10 cb byp_gnd cap_cmim w=13u l=13u
 
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
@@ -45,8 +45,8 @@ XCop rfout vss cap_cmim w=8u l=8u                    $ 100 fF shunt arm of the l
 XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
 
 * HARMONIC DAMPER
-XCh htap hdamp cap_cmim w=8u l=8u                   $ 100 fF with the 35 pH tap coil: series resonant near 85 GHz, 470 ohm at 24 GHz
-XRh hdamp byp_gnd vss rppd w=20u l=0.35u              $ 8 ohm: holds the collector near 10 ohm from 72 to 96 GHz
+XCh htap hdamp cap_cmim w=9u l=9u                    $ 123 fF with the 20 pH tap coil: 51 ohm reactive at 24 GHz, under 15 ohm from 72 to 150 GHz
+XRh hdamp byp_gnd vss rppd w=40u l=0.67u              $ 6 ohm: damps the trap coil against the collector capacitance above 60 GHz
 
 * SUPPLY BYPASS
 XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH

@@ -111,6 +111,63 @@ Rb cost the driver 0.48 dB
    40 kohm / ratio (3.3 kohm for the driver) at 2 um width, and both stages
    together lose 0.22 dB.
 
+The following notes come from the project's benches on the schematic, with
+the driver's mirror at ratio 6.
+
+The rhigh one-shot ended before the driver's CE base was charged
+   The driver's CE base carries about 3 pF (the input cap, the feedback cap
+   and the array) behind 6.7 kohm, and the kick switch charges it at its
+   saturation current, so it needs 3.8 ns of kick at fast_cold, 4.7 ns at
+   fast_hot and 8.6 ns at slow_hot. The rhigh one-shot gave only 3.8 ns at
+   fast_hot and 7.1 ns at slow_hot, because rhigh falls with heat and spans
+   1020 to 1700 ohm per square over corners. The driver then took 12.9 ns
+   (fast_hot) and 16.5 ns (slow_hot) to come within 10% (wake bench). The
+   one-shot is now 32 kohm of rppd on 0.36 pF, which gives 9.3 ns at
+   fast_cold to 15.6 ns at the slow corners, and the driver wakes in 3.6 ns
+   (fast_hot) and 6.8 ns (slow_hot).
+
+A short EN-low gap brought EN back with no kick
+   The delay node discharged through the same resistor as it charged, so
+   5 ns of EN low left it at 0.52 V of 1.08 V at slow_cold, at the inverter
+   threshold, and the next rise gave no kick while dis_h had already pulled
+   the CE bases down. The driver was still 14.5% low 20 ns after EN returned
+   (wake bench, slow_cold, 5 ns gap). A 2 um NMOS now empties the delay
+   node within 1.2 ns of EN falling, and the worst gap error is 2.8%
+   (fast_cold).
+
+Wider kick switches pulled the follower emitter below ground
+   Twice the switch fingers would have halved the driver's need, but kick_b
+   falling couples through the switch gates into the follower emitter, which
+   floats until the follower turns on. It reached -0.44 V at fast_hot and
+   the run stopped with "timestep too small" (wake bench, driver at
+   ratio 5). A slower kick_b edge let the rising emitter lift kick_b to
+   1.9 V and the emitter to 1.56 V, above the LV rating. The switches keep
+   their size and the kick is longer instead.
+
+The VCC2 latch held stack 2 on with VCC1 absent
+   With VCC1 at 0 V both inputs of the VCC2 level-shifter latch sit at
+   0 V, and the cross-coupled PMOS pair keeps whatever state the VCC2 ramp
+   leaves. A 1 us ramp left it enabled and VCC2 drew 384 uA (powerup bench,
+   fast_hot). A weak PMOS gated by en_h now pulls dis2 to VCC2 whenever en_h
+   is low, and an NMOS gated by dis2 holds en2 low, so VCC2 draws 2.19 uA.
+   With EN high the two add 5.6 nA at fast_hot with VCC2 0.4 V above VCC1
+   (pdc bench) and nothing measurable with the supplies equal.
+
+Tank ringing read as bias-loop overshoot
+   The output collector tank rings near 22 GHz while the stack wakes, and
+   the kick runs with and without the reference step carry that ringing
+   about 10 ps apart. Their difference showed a 0.4 mA spike at 7.4 ns,
+   which read as 19.5% overshoot at tt (biasloop bench) against 1.0% for the
+   loop itself. The measurement now takes two passes of a 50 ps moving mean
+   of each current first, which leaves ringing at a few GHz nearly whole.
+
+The trapezoidal rule biased the VDDL standby current
+   VDDL has no series impedance in the benches, and the trapezoidal rule
+   left an alternating current of 1.2 uA in its source after EN fell. Its
+   mean over the read window came out at -2 nA at tt and failed the sign
+   check (standby bench). The standby and powerup decks now use Gear
+   integration, which reads 0.6 nA.
+
 Cascode bias
 ------------
 

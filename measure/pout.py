@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from measure import cli
-from measure.waveform import require_span, rising_crossing
+from measure import cli, supply
+from measure.waveform import require_span, rising_crossing, window
 from measure.wrdata import MeasureError
 
 LOAD_OHM = 50.0
@@ -54,6 +54,18 @@ def peak_of(columns):
     return max(float(np.max(values)) for values in columns)
 
 
+def window_peak(time, columns, start, stop):
+    """Largest value over all the given columns between start and stop, ends interpolated."""
+    require_span(time, start, stop, "the settled window")
+    return peak_of([window(time, values, start, stop)[1] for values in columns])
+
+
+def window_trough(time, values, start, stop):
+    """Lowest value of one column between start and stop, ends interpolated."""
+    require_span(time, start, stop, "the settled window")
+    return float(np.min(window(time, values, start, stop)[1]))
+
+
 def parser():
     result = argparse.ArgumentParser(
         prog="measure.pout",
@@ -72,7 +84,15 @@ def parser():
     result.add_argument("--name", default="pout_dbm", help="name of the printed figure (default %(default)s)")
     result.add_argument("--vce-prefix", metavar="PREFIX",
                         help="also print PREFIXpeak_v, the largest value of every column whose name starts "
-                        "with PREFIX over the whole record, not only the window")
+                        "with PREFIX over the whole record, turn-on included, and PREFIXsettled_v, the largest "
+                        "over the window alone")
+    result.add_argument("--trough", metavar="COLUMN",
+                        help="also print the lowest value of this column over the window")
+    result.add_argument("--trough-name", default="vce_trough_v",
+                        help="name of the printed trough (default %(default)s)")
+    result.add_argument("--pin", type=supply.pin_spec, action="append", metavar="NAME:VOLTAGE:[+-]CURRENT",
+                        help="also print pdc_mw, the sum of mean(v*i) of these supply pins over the window, "
+                        "with the pin syntax of measure.supply; repeat for every pin")
     return result
 
 
@@ -89,6 +109,7 @@ def main(argv=None):
         start = edge + args.delay
     else:
         start = last_cycles_start(time, args.freq, args.cycles)
+    stop = start + args.cycles / args.freq
     amplitude = fundamental_amplitude(time, output, args.freq, start, args.cycles)
     figures = {args.name: float(dbm(power_watt(amplitude)))}
 
@@ -96,7 +117,20 @@ def main(argv=None):
         names = record.with_prefix(args.vce_prefix)
         if not names:
             raise MeasureError(f"{record.path}: no column starts with {args.vce_prefix!r}")
-        figures[f"{args.vce_prefix}peak_v"] = peak_of([record.real(name) for name in names])
+        columns = [record.real(name) for name in names]
+        figures[f"{args.vce_prefix}peak_v"] = peak_of(columns)
+        figures[f"{args.vce_prefix}settled_v"] = window_peak(time, columns, start, stop)
+
+    if args.trough is not None:
+        figures[args.trough_name] = window_trough(time, record.real(args.trough), start, stop)
+
+    if args.pin:
+        names = [pin.name for pin in args.pin]
+        if len(set(names)) != len(names):
+            raise MeasureError(f"pin names repeat: {', '.join(names)}")
+        require_span(time, start, stop, "the settled window")
+        powers = supply.pin_powers(time, supply.pin_supplies(record, args.pin), start, stop)
+        figures["pdc_mw"] = supply.require_drawn(powers, "power") * 1e3
 
     cli.emit(figures)
 

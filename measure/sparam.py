@@ -25,6 +25,12 @@ def delta_magnitude(s11, s21, s12, s22):
     return np.abs(s11 * s22 - s12 * s21)
 
 
+def edwards_sinsky_mu(s11, s21, s12, s22):
+    """Distance from the centre of the Smith chart to the nearest unstable load; above 1 is stable."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def require_cover(freq, band):
     low, high = band
     if freq[0] > low or freq[-1] < high:
@@ -42,34 +48,63 @@ def band_values(freq, values, band):
     return np.concatenate((np.interp([low], freq, values), values[inside], np.interp([high], freq, values)))
 
 
-def figures(freq, s11, s21, s12, s22):
+def out_of_band_peak(freq, gain_db, band):
+    """Frequency and gain of the largest sample outside the band."""
+    low, high = band
+    outside = np.flatnonzero((freq < low) | (freq > high))
+    if outside.size == 0:
+        raise MeasureError(f"the sweep has no sample outside {low / 1e9:.6g} to {high / 1e9:.6g} GHz")
+    peak = outside[np.argmax(gain_db[outside])]
+    return freq[peak], gain_db[peak]
+
+
+def figures(freq, s11, s21, s12, s22, stability_band=STABILITY_BAND_HZ):
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency does not increase from sample to sample")
-    require_cover(freq, STABILITY_BAND_HZ)
+    require_cover(freq, stability_band)
     require_cover(freq, MATCH_BAND_HZ)
 
     # A perfect match or a unilateral part gives an infinite figure, which is refused later
     with np.errstate(divide="ignore", invalid="ignore"):
         k = rollett_k(s11, s21, s12, s22)
         delta = delta_magnitude(s11, s21, s12, s22)
+        mu = edwards_sinsky_mu(s11, s21, s12, s22)
+        s21_db = db20(s21)
+        oob_hz, oob_db = out_of_band_peak(freq, s21_db, MATCH_BAND_HZ)
         return {
-            "s21_db": float(np.interp(CARRIER_HZ, freq, db20(s21))),
+            "s21_db": float(np.interp(CARRIER_HZ, freq, s21_db)),
             "s11_max_db": float(np.max(band_values(freq, db20(s11), MATCH_BAND_HZ))),
-            "k_min": float(np.min(band_values(freq, k, STABILITY_BAND_HZ))),
-            "delta_max": float(np.max(band_values(freq, delta, STABILITY_BAND_HZ))),
+            "k_min": float(np.min(band_values(freq, k, stability_band))),
+            "delta_max": float(np.max(band_values(freq, delta, stability_band))),
+            "mu_min": float(np.min(band_values(freq, mu, stability_band))),
+            "s21_oob_excess_db": float(oob_db - np.max(band_values(freq, s21_db, MATCH_BAND_HZ))),
+            "s21_oob_ghz": float(oob_hz / 1e9),
         }
+
+
+def band(text):
+    low, separator, high = text.partition(":")
+    if not separator:
+        raise ValueError(text)
+    low, high = cli.positive(low), cli.positive(high)
+    if high <= low:
+        raise ValueError(text)
+    return low, high
 
 
 def parser():
     result = argparse.ArgumentParser(
         prog="measure.sparam",
-        description="Gain, input match and stability of a two-port from an .sp analysis. "
-        "S21 is read at 24 GHz, S11 over 23 to 25 GHz and Rollett K and |Delta| over 1 to 60 GHz. "
-        "Values between samples (24 GHz and the band edges) are interpolated linearly in frequency, "
-        "in dB for S21 and S11.",
+        description="Gain, input match and stability of a two-port from an .sp analysis on any frequency grid. "
+        "S21 is read at 24 GHz, S11 over 23 to 25 GHz, and Rollett K, |Delta| and the Edwards-Sinsky mu "
+        "over the stability band. Values between samples (24 GHz and the band edges) are interpolated "
+        "linearly in frequency, in dB for S21 and S11. s21_oob_excess_db is the largest S21 sample outside "
+        "23 to 25 GHz, anywhere in the sweep, less the largest S21 inside, and s21_oob_ghz is where it lies.",
     )
     result.add_argument("file", help="wrdata file in $SIGNOFF_DIR with frequency and the complex "
                         + ", ".join(COLUMNS.values()))
+    result.add_argument("--stability-band", type=band, default=STABILITY_BAND_HZ, metavar="LOW:HIGH",
+                        help="band in Hz for k_min, delta_max and mu_min (default 1e9:60e9)")
     return result
 
 
@@ -78,7 +113,7 @@ def main(argv=None):
     record = cli.load(args.file)
     freq = record.scale("frequency")
     s = {key: record.complex(name) for key, name in COLUMNS.items()}
-    cli.emit(figures(freq, **s))
+    cli.emit(figures(freq, **s, stability_band=args.stability_band))
 
 
 if __name__ == "__main__":

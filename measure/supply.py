@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 
 from measure import cli
-from measure.waveform import window_mean
+from measure.waveform import require_span, window_mean
 from measure.wrdata import MeasureError
 
 
@@ -28,6 +28,12 @@ def pin_spec(text):
 
 def last_half(time):
     return (time[0] + time[-1]) / 2, time[-1]
+
+
+def last_window(time, width):
+    """The last width seconds of the record, which must hold them."""
+    require_span(time, time[-1] - width, time[-1], "the averaging window")
+    return time[-1] - width, time[-1]
 
 
 def require_drawn(values, what):
@@ -62,8 +68,9 @@ def pin_supplies(record, pins):
 def parser():
     result = argparse.ArgumentParser(
         prog="measure.supply",
-        description="Supply figures over the last half of the record: standby prints istandby_ua, the sum "
-        "of the mean currents drawn, and pdc prints pdc_mw, the sum of mean(v*i). A current drawn into the "
+        description="Supply figures over the last half of the record, or over its last --window seconds: "
+        "standby prints istandby_ua, the sum of the mean currents drawn, and pdc prints pdc_mw, the sum of "
+        "mean(v*i). A current drawn into the "
         "macro must come out positive: pass an ngspice source current i(vdd), which flows into the source's "
         "+ terminal, as -i(vdd).",
     )
@@ -73,6 +80,8 @@ def parser():
     result.add_argument("--pin", type=pin_spec, action="append", required=True, metavar="NAME:VOLTAGE:[+-]CURRENT",
                         help="one supply pin: a label, its voltage column (may be empty in standby mode) and "
                         "its current column with a sign; repeat for every pin")
+    result.add_argument("--window", type=cli.positive, metavar="SECONDS",
+                        help="average over the last SECONDS of the record instead of its last half")
     result.add_argument("--name", help="name of the printed figure (default istandby_ua or pdc_mw)")
     return result
 
@@ -85,7 +94,7 @@ def main(argv=None):
 
     record = cli.load(args.file)
     time = record.scale("time")
-    start, stop = last_half(time)
+    start, stop = last_window(time, args.window) if args.window else last_half(time)
 
     if args.mode == "standby":
         currents = {pin.name: signed_current(record, pin) for pin in args.pin}

@@ -42,15 +42,20 @@ def step_folder(tmp_path_factory):
 
 COMMANDS = {
     "sparam": ["attenuator_sp.dat"],
-    "pout": ["supply_tran.dat", "--cycles", "8", "--vce-prefix", "vce_"],
+    "zcol": ["collector_ac.dat"],
+    "interstage": ["interstage_split.dat", "--shares", "interstage_split.dat"],
+    "pout": ["supply_tran.dat", "--cycles", "8", "--vce-prefix", "vce_", "--trough", "vce_q1"],
     "supply": ["supply_tran.dat", "--mode", "pdc", "--pin", "vdd:v(vdd):-i(vdd)"],
     "pae": ["supply_tran.dat:0", "--cycles", "8", "--pin", "vdd:v(vdd):-i(vdd)"],
-    "wake": ["step.dat", "--signal", "v(ref)", "--edge", "v(en)"],
+    "wake": ["step.dat", "--wake", "wake_ns:v(ref)", "--edge", "v(en)"],
     "overshoot": ["step.dat", "--signal", "v(ref)", "--steps", "10e-9"],
 }
 EXPECTED = {
-    "sparam": {"s21_db", "s11_max_db", "k_min", "delta_max"},
-    "pout": {"pout_dbm", "vce_peak_v"},
+    "sparam": {"s21_db", "s11_max_db", "k_min", "delta_max", "mu_min", "s21_oob_excess_db", "s21_oob_ghz"},
+    "zcol": {"zcol_max_ohm", "zcol_max_ghz", "zcol_48_ohm", "zcol_72_ohm", "zcol_96_ohm"},
+    "interstage": {"zd_re_ohm", "zd_im_ohm", "zn_re_ohm", "zn_im_ohm", "mismatch_loss_db",
+                   "share_array_pct", "share_rsh_pct", "share_rdq_pct"},
+    "pout": {"pout_dbm", "vce_peak_v", "vce_settled_v", "vce_trough_v"},
     "supply": {"pdc_mw"},
     "pae": {"pae_peak_pct"},
     "wake": {"wake_ns"},
@@ -59,7 +64,8 @@ EXPECTED = {
 
 
 def absent(argv):
-    return [re.sub(r"^(supply_tran|attenuator_sp|step)\.dat", "absent.dat", arg) for arg in argv]
+    return [re.sub(r"^(supply_tran|attenuator_sp|collector_ac|interstage_split|step)\.dat", "absent.dat", arg)
+            for arg in argv]
 
 
 @pytest.fixture(scope="module")

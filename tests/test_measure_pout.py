@@ -111,6 +111,58 @@ def test_vce_peak_over_whole_record(signoff, measured, peaks):
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
+@pytest.mark.parametrize("swings", [(0.5, 1.2), (1.2, 0.5)])
+def test_settled_peak_leaves_out_turn_on(signoff, measured, swings):
+    # q1 reaches 3 V at turn-on; in the last 50 cycles the wider swing is 1.2 V about 1 V
+    time = jittered_time(120)
+    bump = np.exp(-(((time - 10 * PERIOD) / (2 * PERIOD)) ** 2))
+    late = time > 60 * PERIOD
+    columns = {
+        "v(rfout)": carrier(time),
+        "vce_q1": 1.0 + 2.0 * bump + swings[0] * carrier(time) * late,
+        "vce_q2": 1.0 + swings[1] * carrier(time, phase=1.1) * late,
+    }
+    write_wrdata(signoff / "pout.dat", "time", time, columns)
+    figures = measured(pout.main, "pout.dat", "--vce-prefix", "vce_")
+    assert figures["vce_peak_v"] == pytest.approx(3.0, abs=2e-3)
+    assert figures["vce_settled_v"] == pytest.approx(2.2, abs=2e-3)
+
+
+def test_trough_over_settled_window(signoff, measured):
+    # A deep dip at turn-on, then a swing of 0.8 V about 1.0 V whose deepest cycle is not the last
+    time = jittered_time(120)
+    dip = 0.95 * np.exp(-(((time - 10 * PERIOD) / (2 * PERIOD)) ** 2))
+    deeper = 1 + 0.1 * np.exp(-(((time - 100 * PERIOD) / (3 * PERIOD)) ** 2))
+    cb = 1.0 - dip + 0.8 * np.sin(2 * np.pi * CARRIER * time) * deeper
+    columns = {"v(rfout)": carrier(time), "vce_output_cb": cb, "vce_output_ce": 1.0 + 0 * time}
+    write_wrdata(signoff / "pout.dat", "time", time, columns)
+    figures = measured(pout.main, "pout.dat", "--trough", "vce_output_cb")
+    assert figures["vce_trough_v"] == pytest.approx(1.0 - 0.88, abs=2e-3)
+    assert set(figures) == {"pout_dbm", "vce_trough_v"}
+
+
+def test_trough_after_enable_edge(signoff, measured):
+    # The window starts 1 ns after EN; the swing inside it dips to 0.5 V, outside it to 0.1 V
+    time = jittered_time(int(7e-9 / PERIOD))
+    enable = np.interp(time, [0, 2e-9, 3e-9], [0.2, 0.2, 1.4])
+    start = 2.5e-9 + 1e-9
+    burst = (time >= start) & (time <= start + 50 * PERIOD)
+    cb = 1.0 + np.where(burst, 0.5, 0.9) * carrier(time)
+    columns = {"v(rfout)": carrier(time), "v(en)": enable, "vce_output_cb": cb}
+    write_wrdata(signoff / "pulse.dat", "time", time, columns)
+    figures = measured(pout.main, "pulse.dat", "--start-after-edge", "v(en)", "--delay", "1e-9",
+                       "--trough", "vce_output_cb", "--trough-name", "cb_trough_v")
+    assert figures["cb_trough_v"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_trough_of_missing_column_fails(signoff, capsys):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time), "vce_output_ce": 1.0 + 0 * time})
+    with pytest.raises(MeasureError, match="no column 'vce_output_cb'"):
+        pout.main(["pout.dat", "--trough", "vce_output_cb"])
+    assert capsys.readouterr().out == ""
+
+
 def test_vce_prefix_without_columns_fails(signoff, capsys):
     time = jittered_time(60)
     write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time)})
@@ -122,9 +174,11 @@ def test_vce_prefix_without_columns_fails(signoff, capsys):
 # REAL NGSPICE FILE
 
 def test_real_record(cases, measured):
-    figures = measured(pout.main, "supply_tran.dat", "--cycles", "8", "--vce-prefix", "vce_")
+    figures = measured(pout.main, "supply_tran.dat", "--cycles", "8", "--vce-prefix", "vce_", "--trough", "vce_q1")
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert figures["vce_peak_v"] == pytest.approx(2.2, abs=0.005)
+    assert figures["vce_settled_v"] == pytest.approx(2.2, abs=0.005)
+    assert figures["vce_trough_v"] == pytest.approx(0.2, abs=0.005)
 
     figures = measured(pout.main, "supply_tran.dat", "--cycles", "8", "--start-after-edge", "v(en)", "--delay", "5e-11")
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
@@ -178,3 +232,63 @@ def test_window_computed_back_from_the_end_fits():
     start = pout.last_cycles_start(time, CARRIER, 50)
     amplitude = pout.fundamental_amplitude(time, carrier(time), CARRIER, start, 50)
     assert amplitude == pytest.approx(1.0, abs=1e-3)
+
+
+# DC POWER OVER THE WINDOW
+
+def supply_record(time, current2):
+    """VCC1 at 2 V drawing 5 mA, VCC2 at 2 V drawing current2, as ngspice source currents (negative when drawn)."""
+    return {
+        "v(rfout)": carrier(time),
+        "v(vcc1)": 2.0 + 0 * time,
+        "i(v1)": -5e-3 + 0 * time,
+        "v(vcc2)": 2.0 + 0 * time,
+        "i(v2)": -current2,
+    }
+
+
+PINS = ["--pin", "vcc1:v(vcc1):-i(v1)", "--pin", "vcc2:v(vcc2):-i(v2)"]
+
+
+def test_pdc_over_window(signoff, measured):
+    # VCC2 draws 26 mA until the last 60 cycles and 36 mA with a 24 GHz ripple after, so only the
+    # window's 36 mA counts: 10 mW + 72 mW
+    time = jittered_time(200)
+    late = time > time[-1] - 60 * PERIOD
+    current2 = np.where(late, 36e-3 + 5e-3 * np.sin(2 * np.pi * CARRIER * time), 26e-3)
+    write_wrdata(signoff / "pout.dat", "time", time, supply_record(time, current2))
+    figures = measured(pout.main, "pout.dat", *PINS)
+    assert figures["pdc_mw"] == pytest.approx(82.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("early, late, expected", [(26e-3, 36e-3, 82.0), (36e-3, 26e-3, 62.0)])
+def test_pdc_follows_the_window_in_both_orders(signoff, measured, early, late, expected):
+    time = jittered_time(200)
+    current2 = np.where(time > time[-1] - 60 * PERIOD, late, early)
+    write_wrdata(signoff / "pout.dat", "time", time, supply_record(time, current2))
+    assert measured(pout.main, "pout.dat", *PINS)["pdc_mw"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_pdc_with_swapped_sign_fails(signoff, capsys):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, supply_record(time, 26e-3 + 0 * time))
+    with pytest.raises(MeasureError, match="delivers power"):
+        pout.main(["pout.dat", "--pin", "vcc1:v(vcc1):+i(v1)", "--pin", "vcc2:v(vcc2):-i(v2)"])
+    assert capsys.readouterr().out == ""
+
+
+def test_pdc_with_missing_column_fails(signoff, capsys):
+    time = jittered_time(60)
+    columns = supply_record(time, 26e-3 + 0 * time)
+    del columns["i(v2)"]
+    write_wrdata(signoff / "pout.dat", "time", time, columns)
+    with pytest.raises(MeasureError, match="i\\(v2\\)"):
+        pout.main(["pout.dat", *PINS])
+    assert capsys.readouterr().out == ""
+
+
+def test_pdc_with_repeated_pin_fails(signoff):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, supply_record(time, 26e-3 + 0 * time))
+    with pytest.raises(MeasureError, match="repeat"):
+        pout.main(["pout.dat", "--pin", "vcc1:v(vcc1):-i(v1)", "--pin", "vcc1:v(vcc2):-i(v2)"])

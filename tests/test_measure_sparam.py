@@ -33,6 +33,23 @@ def test_hand_computed_stability():
     assert sparam.rollett_k(s11, s21, s12, s22) == pytest.approx(2.927, abs=1e-12)
 
 
+def test_hand_computed_mu():
+    # Delta conj(S11) = -0.09j * -0.3j = -0.027, so mu = 0.91 / (0.227 + 0.15). Without the
+    # conjugate it would read 2.817, with S11 and S22 swapped 2.051.
+    s11, s21, s12, s22 = 0.3j, 3.0 + 0j, 0.05j, 0.2 + 0j
+    assert sparam.edwards_sinsky_mu(s11, s21, s12, s22) == pytest.approx(0.91 / 0.377, abs=1e-12)
+    half = 0.5 + 0j
+    assert sparam.edwards_sinsky_mu(0j, half, half, 0j) == pytest.approx(4.0, abs=1e-12)
+
+
+def test_mu_crosses_one_with_k():
+    # Lossless reciprocal two-port with |S11| = 0.6: K = 1 and mu = 1 exactly
+    s11, s21 = 0.6 + 0j, 0.8j
+    assert sparam.rollett_k(s11, s21, s21, s11) == pytest.approx(1.0, abs=1e-12)
+    assert sparam.edwards_sinsky_mu(s11, s21, s21, s11) == pytest.approx(1.0, abs=1e-12)
+    assert sparam.edwards_sinsky_mu(s11, 1.2 * s21, 1.2 * s21, s11) < 1
+
+
 # KNOWN FIGURES
 
 def test_real_attenuator(cases, measured):
@@ -47,6 +64,14 @@ def test_real_attenuator(cases, measured):
     k = (1 - abs(s["S_1_1"]) ** 2 - abs(s["S_2_2"]) ** 2 + delta**2) / (2 * abs(s["S_1_2"] * s["S_2_1"]))
     assert figures["k_min"] == pytest.approx(np.min(k), abs=1e-5)
     assert figures["delta_max"] == pytest.approx(np.max(delta), abs=1e-6)
+    mu = sparam.edwards_sinsky_mu(s["S_1_1"], s["S_2_1"], s["S_1_2"], s["S_2_2"])
+    assert figures["mu_min"] == pytest.approx(np.min(mu), abs=1e-5)
+
+    # S21 falls with frequency, so the largest out-of-band sample is the first one
+    db = 20 * np.log10(np.abs(attenuator_s(np.linspace(1, 60, 100) * GHZ)["S_2_1"]))
+    grid = np.linspace(1, 60, 100)
+    assert figures["s21_oob_ghz"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["s21_oob_excess_db"] == pytest.approx(db[0] - np.interp(23, grid, db), abs=0.01)
 
 
 def test_s21_interpolated_in_db(signoff, measured):
@@ -86,6 +111,62 @@ def test_stability_extremes_both_orders(signoff, measured, increasing):
     figures = measured(sparam.main, "s.dat")
     assert figures["delta_max"] == pytest.approx(0.35, abs=1e-9)
     assert figures["k_min"] == pytest.approx((0.98 + 0.35**2) / 0.72, abs=1e-9)
+    # mu = 0.99 / (0.1 (0.99 + a^2) + a^2), 2 at a = 0.6
+    assert figures["mu_min"] == pytest.approx(2.0, abs=1e-9)
+
+
+def log_sweep(stop_ghz, extra_ghz=()):
+    """100 points a decade from 1 GHz, as ngspice's sp dec 100 gives, with extra points merged in."""
+    decades = np.log10(stop_ghz)
+    freq = np.logspace(0, decades, int(round(100 * decades)) + 1)
+    return np.union1d(freq, extra_ghz) * GHZ
+
+
+def es_mu(a):
+    """mu for S11 = S22 = 0.1 and S12 = S21 = a."""
+    return 0.99 / (0.1 * (0.99 + a**2) + a**2)
+
+
+@pytest.mark.parametrize("worst_ghz, default_a", [(100, 0.6), (30, 0.7)])
+def test_stability_band_option(signoff, measured, worst_ghz, default_a):
+    # S11 = S22 = 0.1 and S12 = S21 = a: a = 0.7 at the worst frequency, 0.6 at the other one, 0.3 elsewhere
+    freq = log_sweep(120, [30, 100])
+    a = np.full(freq.shape, 0.3)
+    a[np.isclose(freq, 130 * GHZ - worst_ghz * GHZ)] = 0.6
+    a[np.isclose(freq, worst_ghz * GHZ)] = 0.7
+    write_s(signoff / "s.dat", freq, 0.1, a, a, 0.1)
+
+    default = measured(sparam.main, "s.dat")
+    assert default["delta_max"] == pytest.approx(default_a**2 - 0.01, rel=1e-6)
+    assert default["mu_min"] == pytest.approx(es_mu(default_a), rel=1e-6)
+
+    wide = measured(sparam.main, "s.dat", "--stability-band", "1e9:120e9")
+    assert wide["delta_max"] == pytest.approx(0.48, rel=1e-6)
+    assert wide["mu_min"] == pytest.approx(es_mu(0.7), rel=1e-6)
+    assert wide["k_min"] == pytest.approx((0.98 + 0.48**2) / 0.98, rel=1e-6)
+
+
+@pytest.mark.parametrize("peaks, excess, where", [
+    ({1.3: 16.7, 45: 12.0}, 1.7, 1.3),
+    ({1.3: 12.0, 45: 16.7}, 1.7, 45),
+    ({1.3: 12.0, 45: 10.0}, -3.0, 1.3),
+])
+def test_out_of_band_peak(signoff, measured, peaks, excess, where):
+    # 15 dB at 24 GHz falling 1 dB a GHz to the band edges, 0 dB outside, one-sample peaks
+    freq = log_sweep(60, [24])
+    ghz = freq / GHZ
+    s21_db = np.where((ghz >= 23) & (ghz <= 25), 15 - np.abs(ghz - 24), 0.0)
+    places = {}
+    for peak_ghz, peak_db in peaks.items():
+        index = np.argmin(np.abs(ghz - peak_ghz))
+        s21_db[index] = peak_db
+        places[peak_ghz] = ghz[index]
+    write_s(signoff / "s.dat", freq, 0.1, from_db(s21_db), 0.01, 0.1)
+
+    figures = measured(sparam.main, "s.dat")
+    assert figures["s21_db"] == pytest.approx(15.0, abs=1e-6)
+    assert figures["s21_oob_excess_db"] == pytest.approx(excess, abs=1e-6)
+    assert figures["s21_oob_ghz"] == pytest.approx(places[where], rel=1e-6)
 
 
 # REFUSED INPUTS
@@ -96,6 +177,21 @@ def test_sweep_must_cover_bands(signoff, low, high):
     write_s(signoff / "s.dat", freq, 0.1, 0.5, 0.05, 0.1)
     with pytest.raises(MeasureError, match="does not cover"):
         sparam.main(["s.dat"])
+
+
+def test_stability_band_must_be_covered(signoff):
+    write_s(signoff / "s.dat", log_sweep(120), 0.1, 0.5, 0.05, 0.1)
+    with pytest.raises(MeasureError, match="does not cover 1 GHz to 130 GHz"):
+        sparam.main(["s.dat", "--stability-band", "1e9:130e9"])
+
+
+@pytest.mark.parametrize("text", ["60e9:1e9", "1e9", "0:60e9", "1e9:x", "1e9:inf"])
+def test_bad_stability_band_is_refused(signoff, capsys, text):
+    write_s(signoff / "s.dat", log_sweep(120), 0.1, 0.5, 0.05, 0.1)
+    with pytest.raises(SystemExit) as error:
+        sparam.main(["s.dat", "--stability-band", text])
+    assert error.value.code == 2
+    assert "invalid band value" in capsys.readouterr().err
 
 
 def test_unilateral_part_fails(signoff, capsys):

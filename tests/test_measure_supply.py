@@ -56,6 +56,21 @@ def test_real_record(cases, measured):
     assert figures == {"istandby_ua": pytest.approx(10000.0, abs=1e-3)}
 
 
+@pytest.mark.parametrize("window, expected", [(None, 23.152), ("45e-9", 14.613), ("20e-9", 4.0)])
+def test_standby_window(signoff, measured, window, expected):
+    # 100 uA until 60 ns, then 4 uA after a 50 ps edge
+    current = np.interp(TIME, np.array([0, 59.95, 60, 100]) * NS, [-100e-6, -100e-6, -4e-6, -4e-6])
+    write_wrdata(signoff / "off.dat", "time", TIME, {"i(vdd)": current})
+    argv = ["off.dat", "--mode", "standby", "--pin", "vdd::-i(vdd)"] + (["--window", window] if window else [])
+    assert measured(supply.main, *argv) == {"istandby_ua": pytest.approx(expected, abs=1e-3)}
+
+
+def test_window_longer_than_the_record_fails(signoff):
+    standby_record(signoff / "standby.dat")
+    with pytest.raises(MeasureError, match="not inside the record"):
+        supply.main([*STANDBY, "--window", "150e-9"])
+
+
 def test_figure_name(signoff, measured):
     standby_record(signoff / "standby.dat")
     assert "istandby_off_ua" in measured(supply.main, *STANDBY, "--name", "istandby_off_ua")
