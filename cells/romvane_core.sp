@@ -16,14 +16,4 @@ Xbm1 iref1 vcc1 bias1 dis_h en_h kick_b vss bias_mirror ratio=6
 Xbm2 iref2 vcc1 bias2 dis_h en_h kick_b vss bias_mirror ratio=40
 Xcas vcc1 vcc2 cb1 cb2 en_h dis_h vss cascode_bias
 Xen en vddl vcc1 dis_h en_h kick_b vss enable_buffer
-
-* WIRE LOADS BETWEEN CELLS
-* Estimates at 0.15 fF/um until the core is drawn
-Cw_bias1 bias1 vss 10f
-Cw_bias2 bias2 vss 15f
-Cw_cb1 cb1 vss 10f
-Cw_cb2 cb2 vss 15f
-Cw_dis dis_h vss 20f
-Cw_en en_h vss 20f
-Cw_kick kick_b vss 20f
 .ends romvane_core
