@@ -21,8 +21,9 @@ RLOAD rfout 0 50
 X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 
 * An HBT that switches on from zero current can stop the default run with
-* 'timestep too small' (fast_hot, at EN rising), so the tolerance is tightened.
-.option reltol=1e-4
+* 'timestep too small' (fast_hot, at EN rising), so the tolerance is tightened
+* and the gear method is used.
+.option reltol=1e-4 method=gear
 
 .control
 set wr_singlescale

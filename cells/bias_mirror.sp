@@ -1,5 +1,5 @@
 .subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40
-.param rb={40000/ratio}
+.param rb={120000/ratio}
 
 * REFERENCE
 * Nx=1 at the density of one CE unit, so the mirror ratio is the CE unit count
@@ -13,9 +13,11 @@ xdrop iref iref refc vss npn13G2 Nx=10
 xfol fc iref fe vss npn13G2 Nx=1
 * 300 ohm: limits the charging current at wake, so fe stays under 1.2 V at the LV switches
 xrfc vcc fc vss rppd w=2u l=2.04u
-* N x Rb = 40 k for both stages, rppd like Rb so the ratio holds over corners and temperature
+* N x Rb = 120 k for both stages, rppd like Rb so the ratio holds over corners and temperature
 xrref fe refb vss rppd w=0.5u l={(ratio*rb-140)/507.8*1u}
-* Rb = 40 k / ratio: 1 k for the output stage, 3.3 k for the driver, whose CE base node has less real part behind it
+* Rb = 120 k / ratio: 3 k for the output stage, 20 k for the driver. Under drive the rectified base current
+* drops across Rb and holds the stack current near its class-A value (at 40 k / ratio the tt output stack
+* rose from 27 to 44 mA at 0 dBm).
 * 2 um wide: under 6 fF of body capacitance on the RF node, and contact heads at 1 to 3.5 % of Rb
 xrbias fe bias vss rppd w=2u l={(rb-34.9)/129.24*1u}
 

@@ -58,10 +58,10 @@ XKREPLICA1 cb1 cb1 kemit1 vss npn13G2 Nx=1
 XKLOAD1 vcc1 cb1 vss rhigh w=0.5u l=23.07u b=7
 
 * STACK 2 FEED (VCC2, OUTPUT)
-* 36 x 10 um at L=0.4 um: 1 to 2 mA. The saturated output CB draws base current at its trough, and a
+* 24 x 10 um at L=0.4 um: 0.7 to 1.4 mA. The saturated output CB draws base current at its trough, and a
 * weaker feed let cb2 sag 0.2 V at fast_cold, which raised the CB peak by as much.
-XFEED2 cb2 mirror2 vcc2 vcc2 sg13_hv_pmos w=360u l=0.4u ng=36 ad=68.4p as=77.4p pd=373.8u ps=435.6u
-* 3 x 10 um: 1:12 mirror input
+XFEED2 cb2 mirror2 vcc2 vcc2 sg13_hv_pmos w=240u l=0.4u ng=24 ad=45.6p as=51.6p pd=249.2u ps=290.4u
+* 3 x 10 um: 1:8 mirror input
 XMIRROR2 mirror2 mirror2 vcc2 vcc2 sg13_hv_pmos w=30u l=0.4u ng=3 ad=7.2p as=7.2p pd=41.4u ps=41.4u
 * Nx=3: fast mirror gate at wake
 XCOPY2 mirror2 diode2 vss vss npn13G2 Nx=3
@@ -73,9 +73,10 @@ XRELEASE2 mirror2 en2 vcc2 vcc2 sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p 
 XREPLICA2 cb2 cb2 emit2 vss npn13G2 Nx=1
 * Nx=1: holds emit2 one Vbe below the PTAT node
 XFOLLOW2 vcc2 ptat2 emit2 vss npn13G2 Nx=1
-* 2 x Nx=10: 0.63 to 1.21 mA, always above the feed
+* 3 x Nx=10: 0.95 to 1.8 mA, always above the feed
 XSINK2A emit2 diode2 vss vss npn13G2 Nx=10
 XSINK2B emit2 diode2 vss vss npn13G2 Nx=10
+XSINK2C emit2 diode2 vss vss npn13G2 Nx=10
 
 * STACK 2 PTAT CORE
 * 1 kohm: PTAT drop below vcc2, CB Vce 0.92 V at slow_hot and 1.02 V at fast_cold, CE base-collector reverse biased at slow_hot

@@ -29,7 +29,7 @@ Xle2 ve2 ve2_loop coil l=30p                          $ degeneration: trims 2.5 
 Lve2 ve2_loop vss {15p*loop_scale}                                 $ emitter loop, 30 um along the CE array
 Lvb2 vb2 vss {4p*loop_scale}                                       $ CB bypass loop, split caps at each CB device
 Lvs2 vs2 vss {10p*loop_scale}                                      $ supply bypass loop, 20 um across the bypass
-Xlc out2 vcc2 coil l=80p                              $ resonates the collector, trap and damper capacitance, and feeds the stack
+Xlc out2 vcc2 coil l=72p                              $ resonates the collector, trap and damper capacitance, and feeds the stack
 Xlt out2 trap2 coil l=60p                             $ second-harmonic trap, series resonant at 48 GHz
 Xlh out2 htap coil l=20p                              $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
 Xls otap rfout coil l=180p                            $ series arm of the load-line match: 50 ohm to 32 ohm, 27 ohm with the tank losses

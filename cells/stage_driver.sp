@@ -14,7 +14,8 @@ XCcb1 cb byp_gnd cap_cmim w=23.5u l=23.5u           $ 0.8 pF per CB device, plac
 XCcb2 cb byp_gnd cap_cmim w=23.5u l=23.5u
 
 * FEEDBACK
-XRfb out fbk vss rppd w=3u l=1.462u                  $ 150 ohm shunt feedback: sets the driver's gain, the input near 50 ohm and the output near 25 ohm
+XRfb out fbk vss rsil w=2u l=34u                     $ 120 ohm shunt feedback sets the gain, input and output. rsil rises 3100 ppm/K,
+*                                                       so the gain rises with heat and halves the spread over corners.
 XCfb fbk bias cap_cmim w=20u l=20u                   $ 0.6 pF DC block, under 11 ohm at 24 GHz
 
 * SUPPLY BYPASS

@@ -39,6 +39,15 @@ XCcb8 cb byp_gnd cap_cmim w=13u l=13u
 XCcb9 cb byp_gnd cap_cmim w=13u l=13u
 XCcb10 cb byp_gnd cap_cmim w=13u l=13u
 
+* CB BASE RESERVOIR
+* 3 x 5 pF behind 6 ohm: carries the base current that the saturated CB array draws at RF onset,
+* before the bias loop settles (a 0.2 V sag of cb2 raised the fast_hot turn-on peak to 2.48 V),
+* and the 6 ohm damps the CB base loop above the band.
+XCcbr1 cb cbr cap_cmim w=58u l=58u
+XCcbr2 cb cbr cap_cmim w=58u l=58u
+XCcbr3 cb cbr cap_cmim w=58u l=58u
+XRcbr cbr byp_gnd vss rppd w=4u l=0.5u
+
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
 XCop rfout vss cap_cmim w=8u l=8u                    $ 100 fF shunt arm of the load-line match

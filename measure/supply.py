@@ -36,10 +36,16 @@ def last_window(time, width):
     return time[-1] - width, time[-1]
 
 
+# A pin that draws nothing (VDDL with the logic static) reads a few nW either way from the
+# solver; a swapped sign on any pin that matters reads far more than this share of the total.
+IDLE_SHARE = 1e-4
+
+
 def require_drawn(values, what):
     """Every pin must draw from its supply. A negative one almost always has its sign swapped."""
+    scale = sum(abs(value) for value in values.values())
     for name, value in values.items():
-        if value < 0:
+        if value < -IDLE_SHARE * scale:
             raise MeasureError(f"pin {name} delivers {what} ({value:.6g}); check the sign of its current")
     return sum(values.values())
 

@@ -129,3 +129,24 @@ def test_input_faults(signoff, measured, fault, column):
     apply_fault(path, fault, column)
     with pytest.raises(MeasureError):
         supply.main(PDC)
+
+
+# AN IDLE PIN
+
+@pytest.mark.parametrize("idle, accepted", [(-1e-9, True), (1e-9, True), (-5e-6, False)])
+def test_idle_pin_reading_slightly_negative(signoff, measured, idle, accepted):
+    # 10 mW on vdd and a logic pin whose mean is a few nW either way: only a reading above a
+    # ten-thousandth of the total is taken as a swapped sign
+    columns = {
+        "v(vdd)": 2.0 + 0 * TIME,
+        "i(vdd)": -5e-3 + 0 * TIME,
+        "v(vddl)": 1.0 + 0 * TIME,
+        "i(vddl)": -idle + 0 * TIME,
+    }
+    write_wrdata(signoff / "idle.dat", "time", TIME, columns)
+    argv = ["idle.dat", "--mode", "pdc", "--pin", "vdd:v(vdd):-i(vdd)", "--pin", "vddl:v(vddl):-i(vddl)"]
+    if accepted:
+        assert measured(supply.main, *argv)["pdc_mw"] == pytest.approx(10.0, abs=1e-4)
+    else:
+        with pytest.raises(MeasureError, match="pin vddl delivers power"):
+            supply.main(argv)
