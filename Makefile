@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam pout pulse wake biasloop standby pdc interstage
 
-.PHONY: run test unit signoff pae plots corners crossings powerup
+.PHONY: run test unit signoff pae plots corners crossings powerup layout gds layout-png
 
 # Every bench at typical, with the mismatch samples its rows ask for, then the table
 # of rows that signoff sim leaves
@@ -38,7 +39,7 @@ corners:
 # benches/crossings.toml holds the corners with mixed passives and the 120 GHz
 # bench; the other crossings move one parameter of a locked corner.
 CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_1v8 slow_cold_2v2 slow_hot_vsplit_up fast_cold_vsplit_down \
-  fast_cold_3dbm fast_cold_loops_x2 fast_cold_coils_x2 tt_120ghz fast_cold_120ghz
+  fast_cold_3dbm fast_cold_loops_x2 tt_120ghz fast_cold_120ghz
 CROSSING_JOBS ?= 6
 
 crossing.slow_hot_bcs: BENCHES = sparam pout
@@ -60,16 +61,15 @@ crossing.fast_cold_vsplit_down: AT = --at vsplit=-0.4
 crossing.fast_cold_3dbm: BENCHES = pout
 crossing.fast_cold_3dbm: CORNER = fast_cold
 crossing.fast_cold_3dbm: AT = --at pin_dbm=3
-crossing.fast_cold_loops_x2: BENCHES = xing_sparam
+crossing.fast_cold_loops_x2: BENCHES = sparam_wide
 crossing.fast_cold_loops_x2: CORNER = fast_cold
-crossing.fast_cold_loops_x2: AT = --at loop_scale=2
-crossing.fast_cold_coils_x2: BENCHES = xing_sparam
-crossing.fast_cold_coils_x2: CORNER = fast_cold
-crossing.fast_cold_coils_x2: AT = --at loop_scale=2 --at coil_scale=2
-crossing.tt_120ghz: BENCHES = xing_sparam
+crossing.fast_cold_loops_x2: AT = --at loop_scale=2 --at fstop=121e9
+crossing.tt_120ghz: BENCHES = sparam_wide
 crossing.tt_120ghz: CORNER = tt
-crossing.fast_cold_120ghz: BENCHES = xing_sparam
+crossing.tt_120ghz: AT = --at fstop=121e9
+crossing.fast_cold_120ghz: BENCHES = sparam_wide
 crossing.fast_cold_120ghz: CORNER = fast_cold
+crossing.fast_cold_120ghz: AT = --at fstop=121e9
 
 # One line a crossing: PASS, FAIL with the rows it misses, or ERROR with the
 # failed run. Stretch rows gate nothing and are left out.
@@ -132,9 +132,12 @@ signoff:
 
 # LAYOUT
 # The drawn core, build/gds/romvane_core.gds, which signoff/romvane_core.toml checks
-.PHONY: layout gds
 
 layout gds:
 	$(PYTHON_EXE) layout/romvane_core.py
+
+# The layout picture in doc/, from the GDS that make layout writes
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/gds/romvane_core.gds doc/layout.png
 
 signoff: layout

@@ -79,8 +79,9 @@ XSINK2B emit2 diode2 vss vss npn13G2 Nx=10
 XSINK2C emit2 diode2 vss vss npn13G2 Nx=10
 
 * STACK 2 PTAT CORE
-* 1 kohm: PTAT drop below vcc2, CB Vce 0.92 V at slow_hot and 1.02 V at fast_cold, CE base-collector reverse biased at slow_hot
-XPTAT2 vcc2 ptat2 vss rppd w=1u l=3.6u
+* 330 ohm: PTAT drop below vcc2, CB Vce 0.84 V at slow_hot and near 0.95 V at fast_cold, so the
+* saturated peak at 3 dBm stays under 2.4 V; the CE keeps its base-collector junction reverse biased
+XPTAT2 vcc2 ptat2 vss rppd w=1u l=1.0u
 * Nx=1: Widlar collectors one Vbe down
 XCASC2 ptat2 ptat2 casc2 vss npn13G2 Nx=1
 * 4 x Nx=9: 36 emitters against the Nx=1 input diode
@@ -113,8 +114,8 @@ XKWIDLAR2 kemit2 kpeak2 kdegen2 vss npn13G2 Nx=6
 XKDEGEN2 kdegen2 vss vss rhigh w=0.5u l=52.318u
 * Nx=1: keeper Widlar collector one Vbe below cb2
 XKREPLICA2 cb2 cb2 kemit2 vss npn13G2 Nx=1
-* 0.4 Mohm: matches the enabled PTAT drop
-XKLOAD2 vcc2 cb2 vss rhigh w=0.5u l=16.66u b=7
+* 0.13 Mohm: matches the enabled PTAT drop
+XKLOAD2 vcc2 cb2 vss rhigh w=0.5u l=5.47u b=7
 
 * VCC2 LEVEL SHIFTER
 * vcc2 can sit 0.4 V above the VCC1 logic, so the stack-2 switch and release gates are

@@ -119,3 +119,179 @@ work.
        aimed at single-corner rows.
      - CI wall time of each landing
      - now
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by simulation at tt and at the corners, and the
+plan was read once more. The cases below were answered in the second
+revision of the circuit. "Now" means the covering rows run in CI on that
+revision. "Outside CI" means a make target that is run once a revision and
+recorded in doc/corners.rst. "Later" means the part is built with the model
+and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 18 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - When
+   * - R12
+     - high
+     - With the leaf cells drawn one by one, the nets between them would lose
+       their wire loads and never see DRC or LVS, and the 24 GHz match would
+       be tuned without them.
+     - The core is drawn as one cell, romvane_core, whose script draws the
+       nets between the leaf cells. Its estimated wire loads went only when
+       that layout passed LVS.
+     - drc and lvs of romvane_core, every row on the extracted core
+     - now
+   * - R13
+     - medium
+     - biasloop stepped only IREF2 and read only the output stack, so a
+       ringing driver loop could pass every row.
+     - biasloop steps IREF1 and IREF2 together, steady and in the kick, reads
+       each stack, and prints the larger overshoot.
+     - bias_loop row at every corner
+     - now
+   * - R14
+     - medium
+     - With period 20, lead 5, width 10 and tail 8 the sequencer could drop
+       pa_en just before a pulse, and a lead below 5 was undefined.
+     - pa_en is the OR of every pulse's window, pulses are one period apart,
+       and a lead below 5 counts as 5.
+     - sequencer_bench, with both cases
+     - later
+   * - R15
+     - medium
+     - The supply bypass that holds the RF ground behind the bench's 0.5 nH
+       feed belonged to no cell.
+     - Each stage cell holds its bypass and feed damper, returned on a port
+       of its own.
+     - sparam and pout rows
+     - now
+   * - R16
+     - high
+     - Rows with samples ran at tt only, so s21, pout, vce_peak and wake were
+       never judged at the other corners.
+     - The locked limits give each a twin without samples at every corner.
+     - s21_corners, pout_corners, vce_peak_corners, wake_corners
+     - now
+   * - R17
+     - high
+     - At fast_cold the output CB peaked at 2.95 V settled, because the 48 GHz
+       trap resonated with the collector capacitance near 97 GHz.
+     - A damper branch (20 pH, 123 fF, 6 ohm) holds the collector under about
+       23 ohm from 60 to 150 GHz, and a CB base reservoir and a stiffer cb2
+       feed keep the CB DC Vce from rising under drive.
+     - vce_peak_corners, collector_harmonics, the 3 dBm crossing
+     - now
+   * - R18
+     - high
+     - With 18 to 20 dB of gain and a stiff base bias, 0 dBm drove both
+       stages deep into compression and the supply current rose by 60%.
+     - The ballast is three times larger (Rb = 120 k / ratio), so the
+       rectified base current holds the stack current, and the DC power is
+       also judged under drive.
+     - pdc_drive, pdc, vce_peak_corners
+     - now
+   * - R19
+     - high
+     - 86% of the inter-stage power went into a 7 ohm shunt at the output
+       bases, and a 100 ohm collector resistor took as much again.
+     - Both resistors are gone. A smaller driver (six emitters, 3.5 mA) with
+       rsil shunt feedback sets the gain, and the interstage bench prints how
+       the network's power divides.
+     - interstage bench figures, s21 and rollett_k rows, pdc_drive
+     - now
+   * - R20
+     - medium
+     - The supply bypass shared the CB caps' ground loop, and the inter-stage
+       wire had no inductance.
+     - Each stage cell returns its supply bypass on a port of its own with its
+       own loop estimate, and the inter-stage line has 20 pH.
+     - sparam rows, the doubled-inductance crossing
+     - now
+   * - R21
+     - medium
+     - The driver's wake fell off a cliff when the one-shot ran short, and
+       the rhigh one-shot was shortest at fast_hot.
+     - The one-shot is an rppd and cap_cmim of 9 to 16 ns, at least twice the
+       driver's need at every corner but slow_hot (1.8 times), and the wake
+       bench prints the driver's wake.
+     - wake_driver row at every corner
+     - now
+   * - R22
+     - medium
+     - At slow_hot the output CE sat with its base-collector junction 0.25 V
+       forward while the CB had unused headroom.
+     - The PTAT drop of cascode_bias is lowered, so the CB sits near 0.9 V at
+       slow_hot and the CE keeps its junction reverse biased.
+     - pout_corners and main at slow_hot
+     - now
+   * - R23
+     - low
+     - The VCC2 level-shifter latch had no state with VCC1 absent and drew
+       249 uA, and standby was read from an operating point.
+     - Weak devices give the latch its disabled state from VCC2, and the
+       standby bench reads the current after EN falls.
+     - standby row, make powerup
+     - now
+   * - R24
+     - low
+     - Nothing above 60 GHz was simulated, and the stability factor was thin
+       at the band edge.
+     - S-parameters to 120 GHz with K and the Edwards-Sinsky factor run with
+       the crossings.
+     - make crossings
+     - outside CI
+   * - R25
+     - low
+     - The two-unit reference fault was caught only by main at slow_hot.
+     - The fault is aimed at the output stack's current row.
+     - the fault run
+     - now
+   * - R26
+     - medium
+     - The supply feed resonated with the bypass near 1.3 GHz and lifted S21
+       to 16.7 dB there, between points of a coarse sweep.
+     - Each feed damper is twice the bypass with its optimum resistor, and
+       the sweep is logarithmic with 100 points a decade.
+     - s21_out_of_band row, the doubled-inductance crossing
+     - now
+   * - R27
+     - high
+     - Keeping the output stage out of saturation at every corner is
+       impossible with a 5 dB spread of gain.
+     - The peak is bound in saturation: low collector impedance at the
+       harmonics, the CB DC Vce near 1.0 V at the fast corners, and the
+       trough printed beside the peak.
+     - vce_peak_corners, collector_harmonics, the 3 dBm crossing
+     - now
+   * - R28
+     - high
+     - A short EN-low gap brought EN back with no kick, leaving the driver
+       34% low 20 ns later.
+     - The one-shot re-arms within 2 ns of EN falling, and the wake bench
+       holds a 5 ns and a 10 ns gap. The sequencer half comes with the
+       sequencer.
+     - wake_gap row; sequencer_bench later
+     - now, and later
+   * - R29
+     - medium
+     - The two-unit reference fault moved S21 by only 0.4 to 0.5 dB.
+     - A row holds the output stack's settled current within 10% of its tt
+       value at every corner.
+     - istack_output row, the fault run
+     - now
+   * - R30
+     - medium
+     - One model bench for gain and envelope would cost about 230 CPU minutes
+       in CI with its fault.
+     - The model comes as two command benches, a cheap one for gain.
+     - CI wall time once the model lands
+     - later

@@ -72,6 +72,71 @@ rppd heads are not small at these widths
    now sized as 260 l / w + 70 / w ohm (w and l in um) and checked in an
    operating point.
 
+Second revision of the RF chain
+-------------------------------
+
+These notes come from the sparam, interstage, zcol and pout benches on the
+schematic, run with ``signoff sim ... --samples 0`` at the corner named, on
+working copies of the cells while the second revision was tuned.
+
+Without its de-Q resistor the driver could not be conjugate matched
+   Removing the 100 ohm collector resistor and the 7 ohm base shunt left a
+   bare cascode whose output conductance was slightly negative (a parallel
+   -6.4 kohm at tt), so no lossless network gives a conjugate match and S21
+   rose to 24.8 dB even mismatched by 7.7 dB. A shunt-feedback rppd from the
+   driver's collector to its base (through a 0.6 pF block) now gives the
+   driver a positive output resistance near 20 to 50 ohm, sets its gain and
+   matches its input to 50 ohm without a large input coil.
+
+A feedback driver made the input negative at 1.1 GHz
+   With the feedback in place, the old feed damper (10 pF and 5 ohm against
+   20 pF of bypass, a 24 ohm impedance peak) let S11 rise above 0 dB at
+   1.1 GHz (K = -460, tt). Each feed damper is now 40 pF, twice the bypass,
+   with 4.3 ohm, the damping optimum for the bench's 0.5 nH, which leaves a
+   6.4 ohm peak and S21 under 1.5 dB below 5 GHz.
+
+A plain RC harmonic damper cost a decibel of output
+   220 fF with 15 ohm across the output collector brought its impedance from
+   186 ohm near 97 GHz to 17 ohm, but took a quarter of the fundamental
+   current and, with the Q of 15 tank coil, left the network 72% efficient.
+   The damper is now a series branch of 20 pH, 123 fF and 6 ohm, reactive at
+   24 GHz and resistive above 60 GHz.
+
+A stiffer cb2 feed without a larger sink broke the cascode bias
+   The saturated output CB draws base current at its trough. At fast_cold the
+   average pulled cb2 down by 0.2 V and the CB DC Vce rose from 1.02 to
+   1.16 V under drive. Tripling the PMOS feed alone left the feed above the
+   sink, so the follower turned off and cb2 floated. The feed is now doubled
+   and the sink raised by half, so the sink stays above the feed.
+
+A doubled CB loop made the output stage unstable
+   With the output CB caps at 1 pF each, doubling their 4 pH return dropped K
+   to 0.40 at fast_cold near 29 GHz. Inductance in a CB base shows as a
+   negative resistance at the collector above the base network's series
+   resonance. The caps are now 0.26 pF each, so the base network stays
+   capacitive up to 49 GHz, and the output degeneration coil is 30 pH. K is
+   then above 1.5 with the loop doubled.
+
+The output stack self-biased to 44 mA under drive
+   With a 1 kohm ballast the rectified base current barely moved the CE base,
+   so at tt the output stack rose from 27 to 44 mA at 0 dBm and the driver
+   from 3.5 to 8 mA, 111 mW against the 90 mW row. Rb is now 120 k / ratio
+   (3 kohm for the output stage, 20 kohm for the driver), with N x Rb raised
+   alike so the mirror still ignores beta.
+
+The gain spread 5.8 dB over the corners
+   With an rppd feedback resistor S21 ran from 17.5 dB (slow_hot) to 23.2 dB
+   (fast_cold), so a driver sized for power at slow_hot overdrove the fast
+   corners. The feedback resistor is now an rsil, whose 3100 ppm/K lifts the
+   gain with heat, and the spread is 1.6 dB (18.4 dB at slow_hot to 20.0 dB
+   at tt and fast_hot).
+
+The output stage peaked at 2.48 V at turn-on at fast_hot
+   As RF arrives, the output stack's current surges before its base settles,
+   and the saturated CB's base current pulled cb2 down through the small
+   per-device caps. A 15 pF reservoir behind 6 ohm on cb2 now carries that
+   charge, and the turn-on peak is 2.33 V (pout, fast_hot).
+
 Bias mirror and enable buffer
 -----------------------------
 

@@ -4,44 +4,45 @@ Inter-stage conjugate match
 The driver feeds the output stage through a two-element network, with no
 50 ohm node between them. The network turns the output stage's input
 impedance into the complex conjugate of the driver's output impedance at
-24 GHz, so the driver hands over its available power.
+24 GHz, so the driver hands over its available power, and nearly all of it
+reaches the output array.
 
 The network
 -----------
 
-On the driver side the collector (net drv_out) sees three things in
-parallel: the cascode's own output, the 100 ohm rppd across the collector
-coil, and the 141 pH coil to VCC1, which also feeds the stack. On the output
-side a 326 fF cap_cmim in series (in stage_output) reaches the CE bases of the
-output array, which also carry a 7 ohm rppd in series with 2 pF to ground. The
-two halves meet at the inter-stage wire of romvane_pa.
+The driver is a cascode with shunt feedback: an rsil of about 120 ohm and a
+0.6 pF block from its collector to its CE bases. The feedback, not a
+resistor to the supply, gives the driver its output resistance, so the
+power that leaves the driver is not burned on its own side. The collector
+(net drv_out) also sees the 400 pH coil to VCC1, which feeds the stack and
+forms the shunt arm. The inter-stage line (0.3 ohm and 20 pH in romvane_pa)
+leads to a 2 pF cap_cmim in series (in stage_output) and to the CE bases of
+the output array, whose only other load is the 3 kohm ballast.
 
-With Zd the impedance looking back into the driver's collector and Zn the
-impedance looking into the series capacitor:
+With Zd the impedance looking back into the driver's collector, coil
+included, and Zn the impedance looking into the line:
 
 .. math::
 
-   Y_d = \frac{1}{R_{dq}} + \frac{1}{r_L + j\omega L_d} + Y_{cascode},
+   Y_d = \frac{1}{r_L + j\omega L_d} + Y_{driver},
    \qquad Z_d = \frac{1}{Y_d}
 
-   Z_n = \frac{1}{j\omega C_{is}} + Z_b,
-   \qquad Z_b = Z_{in} \parallel \left(R_{sh} + \frac{1}{j\omega C_{sh}}\right)
+   Z_n = r_w + j\omega L_w + \frac{1}{j\omega C_{is}} + Z_b
 
-where r_L is the coil's series resistance (a Q of 15 at 24 GHz) and Z_in the
-input of the output array with its emitter inductance. A conjugate match asks
-for Zn = conj(Zd) at the carrier, which gives two conditions:
+where r_L is the coil's series resistance (a Q of 15 at 24 GHz) and Z_b the
+input of the output array with its degeneration. A conjugate match asks for
+Zn = conj(Zd) at the carrier:
 
 .. math::
 
-   \mathrm{Re}\,Z_b = \mathrm{Re}\,Z_d,
+   \mathrm{Re}\,Z_n = \mathrm{Re}\,Z_d,
    \qquad
-   \frac{1}{\omega C_{is}} = \mathrm{Im}\,Z_d + \mathrm{Im}\,Z_b
+   \mathrm{Im}\,Z_n = -\mathrm{Im}\,Z_d
 
-The coil sets the first. Against the parallel resistance of about 74 ohm
-(R_dq, the coil's own loss and the cascode), it detunes the collector so that
-the series-equivalent resistance of Zd falls to the few ohms of Z_b. The
-capacitor then cancels what is left of the reactance. The mismatch loss
-between the two sides is
+The feedback places the driver's parallel output resistance near 50 ohm, and
+the coil detunes it so that the series part of Zd falls to the 20 to 26 ohm
+of Z_b. The coil and the series capacitor then share the reactance. The
+mismatch loss between the two sides is
 
 .. math::
 
@@ -52,33 +53,45 @@ between the two sides is
 Zero loss means a conjugate pair. A pair that is equal instead of conjugate
 shows at once, since its imaginary parts add in the numerator.
 
+The interstage bench also closes the cut, drives RFIN and reads the line
+current and the voltages along the line. The power that the network takes
+in divides between the line resistor and what passes on into the series
+capacitor and the output stage (the array's bases and the ballast).
+
 Figures at 24 GHz
 -----------------
 
-The interstage bench opens the core at the inter-stage wire, drives a test
-current into each side in turn with RFIN and RFOUT in 50 ohm, and reads the
-impedance there. measure.interstage interpolates to 24 GHz and computes ML.
-These figures come from the schematic, interstage bench, tt corner
-(``make run``):
+The interstage bench opens the amplifier where the line leaves the driver's
+collector, drives a test current into each side in turn with RFIN and RFOUT
+in 50 ohm, and reads the impedance there. measure.interstage interpolates to
+24 GHz. The figures come from the interstage bench at tt, run with
+``signoff sim signoff/romvane.toml interstage --corner tt --samples 0``,
+on the schematic and on the extracted core:
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
+     - Schematic
+     - Extracted core
    * - Zd, driver output
-     - 7.46 + j22.2 ohm (74 ohm in parallel with 164 pH)
+     - 19.96 + j29.6 ohm
+     - EXTRACTED_ZD
    * - Zn, network input
-     - 5.37 - j22.2 ohm
-   * - Z_b, output-stage bases with their shunt
-     - 5.37 - j1.9 ohm
+     - 25.97 - j36.6 ohm
+     - EXTRACTED_ZN
    * - Mismatch loss
-     - 0.12 dB
+     - 0.18 dB
+     - EXTRACTED_ML
+   * - Share taken by the line resistor
+     - 1.2%
+     - EXTRACTED_LINE
+   * - Share reaching the series cap and the output stage
+     - 98.8%
+     - EXTRACTED_STAGE
 
-The series resistance of about 7 ohm on the driver side is a third of the
-100 ohm de-Q resistor seen through the coil's detuning, which is what sets the
-driver's gain. We chose R_dq at 100 ohm and not lower because at 50 ohm or
-less the conjugate of Z_b needs a capacitor of several pF, and the network
-becomes a wire (see Design failures).
+The first circuit matched into a 7 ohm shunt at the output bases, which took
+86% of the network's power, and its driver burned as much again in a 100 ohm
+collector resistor. Both are gone.
 
 .. image:: interstage.png

@@ -192,17 +192,16 @@ def mos(kind, w, l, ng):
 
 
 def res(kind, w, l, bends=0, turn=False):
-    """rppd or rhigh with heads `a` and `b`, l per segment as in the PCell and the
-    model. A turned resistor lies along x."""
+    """rppd, rhigh or rsil with heads `a` and `b`, l per segment as in the PCell and
+    the model. A turned resistor lies along x."""
     l = snap(l)
 
     def draw(dev):
         pcell(kind, dev.cell, 0, 0, 1 if turn else 0, w=f"{w:.3f}u", l=f"{l:.3f}u", b=bends)
         heads = shapes_of(dev.cell)
         dev.pins["a"], dev.pins["b"] = heads[0], heads[-1]
-        if turn == bool(bends):
-            # Straight and standing, or bent and turned, the heads lie one above
-            # the other: an ear on one keeps the two stubs apart.
+        if heads[0].right > heads[-1].left:
+            # The heads lie one above the other, so an ear on one keeps the two stubs apart.
             head = heads[-1]
             box(METAL[1], head.right - 0.1, head.bottom, head.right + 0.8, head.top, dev.cell)
             dev.pins["b"] = pya.DBox(head.right + 0.3, head.bottom, head.right + 0.8, head.top)
@@ -251,6 +250,13 @@ def cap_gap(side):
     the size (0.02 um at 58 um), and the plates must stay 1.64 um apart."""
     inset = cap(side).pins["top"].left
     return max(1.2, snap(1.7 - 2 * inset))
+
+
+def segment(length, w, bends):
+    """PCell l of a bent resistor whose centre line is `length`. LVS compares the
+    centre line with a straight schematic l, and each bend adds 2 w and the
+    PCell's 0.18 um poly space to it."""
+    return (length - bends * (2 * w + 0.18)) / (bends + 1)
 
 
 def rppd(w, l):
@@ -432,7 +438,7 @@ def bias_mirror(channel, name, ratio, x, ref_at, outward, ref_nx, iref, bias, vc
     the stage's CE array, with a dummy on its outer side (outward = +1 is the
     right, where the CE array lies to the left). A larger reference grows away
     from its dummy. Returns the right end and the reference, dummy and tap."""
-    rb = 40000 / ratio
+    rb = 120000 / ratio
     kick = 2 * (40 // ratio)        # 0.3 um switch fingers across N x Rb, ratio times as many across Rb
     refc, refb, fc, fe, stand = (f"{name}.{net}" for net in ("refc", "refb", "fc", "fe", "stand"))
     channel.local([iref, bias, refc, refb, fc, fe, stand])
@@ -468,11 +474,13 @@ def bias_mirror(channel, name, ratio, x, ref_at, outward, ref_nx, iref, bias, vc
     hook_mos(channel, lower.add(mos("nmosHV", 1, 0.45, 1), gap=1.6), d=bias, g="dis_h", s="vss")   # light on the RF node
     right = max(right, lower.x)
 
-    # ballast resistors, turned below the switches
-    for lift, w, l, a, b in ((9.0, 0.5, (ratio * rb - 140) / 507.8, fe, refb),   # N x Rb = 40 k
-                             (11.5, 2, (rb - 34.9) / 129.24, fe, bias)):       # Rb
+    # ballast resistors, turned below the switches, in stripes of up to 80 um
+    for lift, w, l, a, b in ((9.0, 0.5, (ratio * rb - 140) / 507.8, fe, refb),   # N x Rb = 120 k
+                             (13.0, 2, (rb - 34.9) / 129.24, fe, bias)):       # Rb
+        bends = math.ceil(l / 80) - 1
         lower.x = x
-        hook_res(channel, lower.slide(res("rppd", w, l, turn=True), lift, {"a": a, "b": b}), a=a, b=b)
+        dev = res("rppd", w, segment(l, w, bends), bends, turn=True)
+        hook_res(channel, lower.slide(dev, lift, {"a": a, "b": b}), a=a, b=b)
         right = max(right, lower.x)
     return {"right": right, "ref": ref, "dummy": dummy, "tap": tap}
 
@@ -490,7 +498,7 @@ def cascode_stack(channel, k, x, vcc, cb, release, switch, feed, sinks, ptat, ke
     upper = Row(channel, True, x)
     hook_hbt(channel, upper.add(hbt(1)), c=cb, b=cb, e=net["emit"])               # replica
     hook_hbt(channel, upper.add(hbt(1)), c=vcc, b=net["ptat"], e=net["emit"])     # follower
-    for _ in range(sinks):
+    for _ in range(min(sinks, 2)):
         hook_hbt(channel, upper.add(hbt(10)), c=net["emit"], b=net["diode"], e="vss")
     hook_hbt(channel, upper.add(hbt(1)), c=net["ptat"], b=net["ptat"], e=net["casc"])       # cascode diode
     for _ in range(4):
@@ -505,6 +513,8 @@ def cascode_stack(channel, k, x, vcc, cb, release, switch, feed, sinks, ptat, ke
     hook_mos(channel, lower.add(mos("nmosHV", 1, 0.45, 1)), d=net["diode"], g="dis_h", s="vss")          # core clamp
     hook_hbt(channel, lower.add(hbt(3)), c=net["mirror"], b=net["diode"], e="vss")             # copy
     hook_hbt(channel, lower.add(hbt(1)), c=net["peak"], b=net["diode"], e="vss")              # PTAT input diode
+    for _ in range(sinks - 2):
+        hook_hbt(channel, lower.add(hbt(10)), c=net["emit"], b=net["diode"], e="vss")  # third sink, no room above
     hook_res(channel, lower.add(res("rppd", 1, ptat)), a=net["ptat"], b=vcc)
     hook_res(channel, lower.add(res("rppd", 1, 2.225)), a="vss", b=net["degen"])                # 645 ohm
     hook_res(channel, lower.add(res("rppd", 1, 1.42)), a=net["peak"], b=net["diode"])           # 437 ohm
@@ -532,7 +542,7 @@ def cascode_bias(channel, x1, x2):
     # feed fingers of 10 um, Nx=10 sinks, lengths of the PTAT resistor and the keeper load
     upper, lower = cascode_stack(channel, 1, x1, "vcc1", "cb1", "en_h", "dis_h", 6, 1, 5.2, 23.07)
     right = max(upper.x, lower.x)
-    upper, lower = cascode_stack(channel, 2, x2, "vcc2", "cb2", "cas.en2", "cas.dis2", 36, 2, 3.6, 16.66)
+    upper, lower = cascode_stack(channel, 2, x2, "vcc2", "cb2", "cas.en2", "cas.dis2", 24, 3, 1.0, 5.47)
 
     # vcc2 latch: pull-downs win against the 0.5 um pull-ups
     for d, g in (("cas.dis2", "en_h"), ("cas.en2", "dis_h")):
@@ -779,12 +789,15 @@ def stage_driver(mirror, risers, middle):
     vias(x, Y_CE - 3.85, 1, 5)
     box(METAL[5], x - 0.31, Y_CE - 3.85, x + 0.31, cfb["bot"].bottom + 0.1)
 
-    # shunt feedback from the collector bus to the feedback cap
-    rfb = put(rppd(3, 1.462), cfb["bot"].right + 0.7, Y_CE + 11.0)  # XRfb
-    fbk = pya.DPoint(rfb["low"].left + 0.08, rfb["low"].center().y)
+    # shunt feedback below the caps, from the collector bus to the feedback cap
+    rsil = res("rsil", 2, 34, turn=True)                # XRfb
+    rfb = put(rsil, left - 1.0 - rsil.bbox().right, Y_HANDOVER - 3.0)
+    fbk = rfb["a"].center()
     vias(fbk.x, fbk.y, 1, 6)
-    box(METAL[6], cfb["top"].right - 1.0, fbk.y - 0.82, fbk.x, fbk.y + 0.82)
-    out = pya.DPoint(rfb["high"].right - 0.28, rfb["high"].center().y)
+    x = cfb["top"].left + 1.0
+    box(METAL[6], fbk.x - 0.82, fbk.y - 0.82, x + 0.82, fbk.y + 0.82)
+    box(METAL[6], x - 0.82, fbk.y - 0.82, x + 0.82, cfb["top"].bottom + 1.0)
+    out = rfb["b"].center()
     vias(out.x, out.y, 1, 4)
     wire(4, out.x, out.y, out.x + 0.9, out.y)
     wire(4, out.x + 0.9, out.y, out.x + 0.9, Y_OUT)
@@ -859,6 +872,15 @@ def stage_output(mirror, risers, middle, clear):
     for plate in (trap["bot"], above):
         box(METAL[5], spine.right - 0.1, plate.bottom, plate.left + 0.1, plate.top)
 
+    # CB base reservoir over the CB caps, its damping rppd on the vb2 spine
+    _, above = wide_res(4, 0.5, spine.left + 2.0, spine.top + 2.8)            # XRcbr w and l
+    reservoir = cap_row(58, 3, caps[0]["bot"].left + 0.6, above.top - 0.1 + 0.6)  # XCcbr1 to XCcbr3
+    for a, b in zip(reservoir, reservoir[1:]):
+        join_tops(a, b)
+    for c in caps[::2]:
+        x = c["top"].center().x
+        join_tops(c, next(r for r in reservoir if r["top"].left < x < r["top"].right))
+
     # shunt cap at the right edge, its bottom plate on a local tap
     shunt = put(cap(8), RIGHT - 15.0, Y_CE + 26.0)      # XCop
     x, y = shunt["bot"].center().x, shunt["bot"].bottom - 1.5
@@ -891,7 +913,9 @@ def stage_output(mirror, risers, middle, clear):
 # from the driver's collector to the output stage's series cap stays short. The
 # stages pick up the risers at Y_HANDOVER. Over the CB rows sit the CB caps,
 # the inter-stage cap between them, the output network right of the output
-# arrays, and the supply banks along the top.
+# arrays, the output stage's CB base reservoir over its CB caps, and the supply
+# banks along the top. The driver's feedback resistor runs along x just below
+# its input and feedback caps.
 
 # the supplies shield the cascode bases from the enable edges
 SHARED = [("kick_b", 0.4), ("en_h", 0.4), ("dis_h", 0.4), ("vss", 1.2), ("vcc1", 1.0), ("vcc2", 1.0),

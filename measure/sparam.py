@@ -58,11 +58,13 @@ def out_of_band_peak(freq, gain_db, band):
     return freq[peak], gain_db[peak]
 
 
-def figures(freq, s11, s21, s12, s22, stability_band=STABILITY_BAND_HZ):
+def figures(freq, s11, s21, s12, s22, stability_band=STABILITY_BAND_HZ, passband=MATCH_BAND_HZ):
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency does not increase from sample to sample")
     require_cover(freq, stability_band)
     require_cover(freq, MATCH_BAND_HZ)
+    if passband[0] > MATCH_BAND_HZ[0] or passband[1] < MATCH_BAND_HZ[1]:
+        raise MeasureError("the passband must hold 23 to 25 GHz")
 
     # A perfect match or a unilateral part gives an infinite figure, which is refused later
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -70,7 +72,7 @@ def figures(freq, s11, s21, s12, s22, stability_band=STABILITY_BAND_HZ):
         delta = delta_magnitude(s11, s21, s12, s22)
         mu = edwards_sinsky_mu(s11, s21, s12, s22)
         s21_db = db20(s21)
-        oob_hz, oob_db = out_of_band_peak(freq, s21_db, MATCH_BAND_HZ)
+        oob_hz, oob_db = out_of_band_peak(freq, s21_db, passband)
         return {
             "s21_db": float(np.interp(CARRIER_HZ, freq, s21_db)),
             "s11_max_db": float(np.max(band_values(freq, db20(s11), MATCH_BAND_HZ))),
@@ -99,12 +101,16 @@ def parser():
         "S21 is read at 24 GHz, S11 over 23 to 25 GHz, and Rollett K, |Delta| and the Edwards-Sinsky mu "
         "over the stability band. Values between samples (24 GHz and the band edges) are interpolated "
         "linearly in frequency, in dB for S21 and S11. s21_oob_excess_db is the largest S21 sample outside "
-        "23 to 25 GHz, anywhere in the sweep, less the largest S21 inside, and s21_oob_ghz is where it lies.",
+        "the passband (default 23 to 25 GHz), anywhere in the sweep, less the largest S21 inside 23 to 25 GHz, "
+        "and s21_oob_ghz is where it lies.",
     )
     result.add_argument("file", help="wrdata file in $SIGNOFF_DIR with frequency and the complex "
                         + ", ".join(COLUMNS.values()))
     result.add_argument("--stability-band", type=band, default=STABILITY_BAND_HZ, metavar="LOW:HIGH",
                         help="band in Hz for k_min, delta_max and mu_min (default 1e9:60e9)")
+    result.add_argument("--passband", type=band, default=MATCH_BAND_HZ, metavar="LOW:HIGH",
+                        help="band in Hz, holding 23 to 25 GHz, whose samples are not out of band "
+                        "(default 23e9:25e9)")
     return result
 
 
@@ -113,7 +119,7 @@ def main(argv=None):
     record = cli.load(args.file)
     freq = record.scale("frequency")
     s = {key: record.complex(name) for key, name in COLUMNS.items()}
-    cli.emit(figures(freq, **s, stability_band=args.stability_band))
+    cli.emit(figures(freq, **s, stability_band=args.stability_band, passband=args.passband))
 
 
 if __name__ == "__main__":

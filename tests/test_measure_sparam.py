@@ -223,3 +223,25 @@ def test_input_faults(signoff, measured, fault):
     apply_fault(path, fault, "S_2_2")
     with pytest.raises(MeasureError):
         sparam.main(["s.dat"])
+
+
+@pytest.mark.parametrize("passband, excess, where", [(None, 0.5, 22.0), ("20e9:28e9", -13.0, 1.3)])
+def test_passband_skirt_is_not_out_of_band(signoff, measured, passband, excess, where):
+    # The gain peaks at 22 GHz, 0.5 dB above its largest in-band value, and a resonance at 1.3 GHz
+    # reaches 2 dB; with the skirt inside the passband only the resonance is out of band
+    freq = log_sweep(60, [22, 23, 24, 25])
+    ghz = freq / GHZ
+    s21_db = np.where((ghz >= 20) & (ghz <= 28), 15.5 - 0.5 * np.abs(ghz - 22), 0.0)
+    s21_db[np.argmin(np.abs(ghz - 1.3))] = 2.0
+    write_s(signoff / "s.dat", freq, 0.1, from_db(s21_db), 0.01, 0.1)
+    argv = ["s.dat"] + (["--passband", passband] if passband else [])
+    figures = measured(sparam.main, *argv)
+    assert figures["s21_oob_excess_db"] == pytest.approx(excess, abs=1e-3)
+    assert figures["s21_oob_ghz"] == pytest.approx(where, rel=0.01)
+
+
+@pytest.mark.parametrize("passband", ["23.5e9:28e9", "20e9:24e9"])
+def test_passband_must_hold_the_band(signoff, passband):
+    write_s(signoff / "s.dat", log_sweep(60), 0.1, 0.5, 0.01, 0.1)
+    with pytest.raises(MeasureError, match="passband must hold"):
+        sparam.main(["s.dat", "--passband", passband])
