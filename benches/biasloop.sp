@@ -35,28 +35,28 @@ alterparam en_start = 1
 alterparam step = 0.05
 alterparam t_step = 10n
 reset
-save @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 5p 40n 0 10p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata steady.dat iout idrv
 
 * DURING THE KICK, WITHOUT AND WITH THE STEP
 alterparam en_start = 0
 alterparam step = 0
 reset
-save @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 5p 30n 0 10p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata base.dat iout idrv
 alterparam step = 0.05
 alterparam t_step = 6n
 reset
-save @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 5p 30n 0 10p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata kick.dat iout idrv
 .endc
 .end

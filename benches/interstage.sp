@@ -52,9 +52,9 @@ alter @vs[acmag] = 1
 ac lin 33 20e9 28e9
 let i_in = i(vcut)
 let v_in = v(line_in)
-let v_line = v(line_in) - v(x1.is_mid)
+let v_line = v(line_in) - v(x1.xnet.is_mid)
 let i_line = i_in
-let v_stage = v(x1.is_mid)
+let v_stage = v(x1.xnet.is_mid)
 let i_stage = i_in
 wrdata shares.dat v_in i_in v_line i_line v_stage i_stage
 .endc

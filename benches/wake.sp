@@ -35,10 +35,10 @@ set wr_vecnames
 * COLD WAKE
 * The HBTs heat with a time constant near 5 ns, so the settled currents are
 * taken from the end of a 300 ns record, never from an operating point.
-save v(en) @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save v(en) @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 10p 300n 0 20p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata wake.dat iout idrv v(en)
 
 * SHORT GAPS
@@ -48,18 +48,18 @@ alterparam en_start = 1
 alterparam t_fall = 5n
 alterparam t_rise = 10n
 reset
-save v(en) @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save v(en) @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 10p 32n 0 20p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata gap5.dat iout idrv v(en)
 
 alterparam t_rise = 15n
 reset
-save v(en) @r.x1.xamp.xlc.r1[i] @r.x1.xamp.xld.r1[i]
+save v(en) @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
 tran 10p 37n 0 20p
-let iout = -@r.x1.xamp.xlc.r1[i]
-let idrv = -@r.x1.xamp.xld.r1[i]
+let iout = -@r.x1.xamp.xnet.xlc.r1[i]
+let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata gap10.dat iout idrv v(en)
 .endc
 .end

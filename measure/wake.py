@@ -89,13 +89,17 @@ def gap_error(time, signal, edge, settled, delay, name="edge"):
     """Deviation in percent of |settled| that lies delay after the end of an EN-low gap.
 
     The run must be settled before the gap, within GAP_START_TOLERANCE of the
-    settled value of the wake run, or it cannot show what the gap did.
+    settled value of the wake run, or it cannot show what the gap did. Before
+    means until EN has fallen a tenth of its swing, because the edge itself
+    couples into the collector currents for a few tens of ps.
     """
     if settled == 0:
         raise MeasureError("the settled value is zero, so the deviation has no scale")
     fall, reading = gap_reading(time, edge, delay, name)
 
-    before = signal[time <= fall]
+    high, low = np.max(edge), np.min(edge)
+    falling = np.flatnonzero((time <= fall) & (edge >= high - 0.1 * (high - low)))
+    before = signal[: falling[-1] + 1]
     start = np.max(np.abs(before - settled)) / abs(settled)
     if start > GAP_START_TOLERANCE:
         raise MeasureError(

@@ -306,3 +306,25 @@ def test_spoiled_gap_inputs(signoff, measured, fault, spoiled, column):
     apply_fault(signoff / spoiled, fault, column)
     with pytest.raises(MeasureError):
         wake.main(GAPS)
+
+
+@pytest.mark.parametrize("spike_at, accepted", [(5.0, True), (4.0, False)])
+def test_gap_start_ends_where_en_begins_to_fall(signoff, measured, spike_at, accepted):
+    # A 3% spike on the driver during EN's falling edge (its 50% point is at 5 ns) is the edge's own
+    # coupling and is let through; the same spike a nanosecond earlier means an unsettled start
+    write_wake(signoff)
+    write_gap(signoff / "gap5.dat", 10.0, {"iout": 0.0, "idrv": 0.0})
+    write_gap(signoff / "gap10.dat", 15.0, {"iout": 0.0, "idrv": 0.0})
+    path = signoff / "gap10.dat"
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index("idrv")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if abs(float(row[0]) - (spike_at - 0.02) * NS) < 0.015 * NS:
+            row[index] = f"{float(row[index]) * 1.03:.8e}"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    if accepted:
+        assert measured(wake.main, *GAPS)["gap_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="did not start settled"):
+            wake.main(GAPS)
