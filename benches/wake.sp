@@ -21,9 +21,10 @@ RLOAD rfout 0 50
 X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 
 * An HBT that switches on from zero current can stop the default run with
-* 'timestep too small' (fast_hot, at EN rising), so the tolerance is tightened
+* 'timestep too small' (fast_hot, at EN rising, and in the gap runs on the
+* extracted core), so the tolerance is tightened
 * and the gear method is used.
-.option reltol=1e-4 method=gear
+.option reltol=5e-5 method=gear
 
 .control
 set wr_singlescale

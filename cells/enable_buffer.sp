@@ -9,11 +9,12 @@ xinvn2 enl enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xinvp2 enl enb vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ONE-SHOT
-* 32 k rppd x 0.36 pF: kick_b holds the switches on for 9.3 ns (fast_cold) to 15.6 ns (slow corners), about
-* twice what the driver's 3 pF CE base needs (3.8 ns at fast_cold, 8.6 ns at slow_hot, where the switch
-* charges it at its saturation current). rppd spreads far less than rhigh over corners and heat.
+* 32 k rppd x 0.18 pF: kick_b holds the switches on for 5.4 ns (fast_cold) to 9.2 ns (slow_cold), past the
+* driver's wake to 10% (1.7 to 3.7 ns, its CE base now 1.4 pF), and ends early enough that the output stack
+* settles again before 20 ns. A 15.6 ns kick at the slow corners left a dip of 15% at 25 ns on the
+* extracted core, as the switches opened behind the 3 kohm ballast. rppd spreads far less than rhigh.
 xrdelay enl delay vss rppd w=0.5u l=20u b=2
-xcdelay delay vss cap_cmim w=15.5u l=15.5u
+xcdelay delay vss cap_cmim w=11u l=11u
 * 2 um: empties the delay node within 2 ns of EN falling, so a short EN-low gap still ends with a full kick
 xrearm delay enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * minimum size, it only senses the slow ramp

@@ -11,7 +11,7 @@
 + drv_in st2_in out2 trap2 htap otap ve1 vb1 vs1 ve2 vb2 vs2
 
 * INPUT MATCH
-Xlin rfin drv_in coil l=200p                           $ with the shunt feedback, cancels the driver input's capacitance
+Xlin rfin drv_in coil l=80p                            $ with the shunt feedback, cancels the driver input's capacitance
 
 * DRIVER COILS AND GROUND LOOPS
 Xle1 ve1 ve1_loop coil l=40p                          $ degeneration: with the shunt feedback, 50 ohm at the driver input
@@ -25,7 +25,7 @@ Rw_is line_in is_mid 0.1
 Lw_is is_mid st2_in {5p*loop_scale}                                $ 10 um between the drv_out and st2_in pins
 
 * OUTPUT COILS AND GROUND LOOPS
-Xle2 ve2 ve2_loop coil l=24p                          $ degeneration, 45 pH with the strap: trims gain and holds K with a doubled CB loop
+Xle2 ve2 ve2_loop coil l=40p                          $ degeneration, 61 pH with the strap: trims the drive at the fast corners and holds K
 Lve2 ve2_loop vss {21p*loop_scale}                                 $ 126 um emitter strap fed at one end
 Lvb2 vb2 vss {4p*loop_scale}                                       $ CB bypass loop, split caps at each CB device
 Lvs2 vs2 vss {20p*loop_scale}                                     $ bank return: RF flows in the caps nearest the pin, about 40 um

@@ -1,15 +1,15 @@
 .subckt stage_driver rfin bias cb out feed vce_gnd byp_gnd sup_gnd vss
 
 * INPUT DC BLOCK
-XCin rfin bias cap_cmim w=40.1u l=40.1u              $ 2.42 pF DC block, 2.7 ohm at 24 GHz
+XCin rfin bias cap_cmim w=23u l=23u                  $ 0.8 pF DC block, 8 ohm at 24 GHz; it charges to Vbe at wake, so it is kept small
 
 * CE ARRAY
-XQce1 mid bias vce_gnd vss npn13G2 Nx=3             $ 2 x Nx=3: 3.5 mA at 0.58 mA per emitter, enough to saturate the output stage at slow_hot
-XQce2 mid bias vce_gnd vss npn13G2 Nx=3
+XQce1 mid bias vce_gnd vss npn13G2 Nx=4             $ 2 x Nx=4: 4.6 mA at 0.58 mA per emitter; 3.5 mA left 6.4 dBm at slow_hot
+XQce2 mid bias vce_gnd vss npn13G2 Nx=4
 
 * CB ARRAY WITH SPLIT BYPASS
-XQcb1 out cb mid vss npn13G2 Nx=3                   $ same units as the CE array
-XQcb2 out cb mid vss npn13G2 Nx=3
+XQcb1 out cb mid vss npn13G2 Nx=4                   $ same units as the CE array
+XQcb2 out cb mid vss npn13G2 Nx=4
 XCcb1 cb byp_gnd cap_cmim w=23.5u l=23.5u           $ 0.8 pF per CB device, placed against it for a short loop
 XCcb2 cb byp_gnd cap_cmim w=23.5u l=23.5u
 

@@ -585,7 +585,7 @@ def enable_buffer(channel, x, vcc="vcc1"):
     hook_mos(channel, lower.add(mos("pmosHV", 6, 0.4, 2), gap=1.6), d="en_h", g="dis_h", s=vcc)
     hook_res(channel, lower.add(res("rhigh", 0.5, 30.8)), a="dis_h", b=vcc)     # 100 k
     hook_res(channel, lower.add(res("rppd", 0.5, 20, 2), gap=2.0), a=enl, b=delay)  # 32 k
-    hook_mim(channel, lower.add(mim(15.5, 15.5)), top=delay, bot="vss")              # 0.36 pF
+    hook_mim(channel, lower.add(mim(11, 11)), top=delay, bot="vss")                  # 0.18 pF
     return max(upper.x, lower.x)
 
 
@@ -764,7 +764,7 @@ def bank(x, bypass, damper, rdp, riser, climb=None):
 
 
 def stage_driver(mirror, risers, middle):
-    nx = 3                                              # XQce1, XQce2, XQcb1, XQcb2
+    nx = 4                                              # XQce1, XQce2, XQcb1, XQcb2
     first = mirror["ref"]["box"].left + 0.9 - 3.35 - 1.85 * (nx - 1)
     ce, cb, left, right, bar = cascode(nx, 2, first, -1, risers)
     emitter_vias(ce)                                    # CE emitters to the ve1 strap
@@ -782,7 +782,7 @@ def stage_driver(mirror, risers, middle):
     # feedback cap and DC block, their bottom plates on bias1
     side = 20                                           # XCfb
     cfb = put(cap(side), left - 5.75 - side, Y_CE - 2.0)
-    side = 40.1                                         # XCin
+    side = 23                                           # XCin
     cin = put(cap(side), cfb["bot"].left - 0.6 - side, Y_CE - 2.0)
     x = cfb["bot"].center().x
     box(METAL[1], x - 0.3, Y_CE - 4.05, ce[-1]["b"].left + 0.5, Y_CE - 3.65)
@@ -934,7 +934,7 @@ X_CIS = 290.0                 # right edge of the inter-stage cap, short of the 
 X_CB1_CAPS = 251.1            # right edge of the driver's CB caps, short of the inter-stage cap
 X = {"enable_buffer": 3.0, "stack1": 58.5, "bm1": 198.5, "bm2": 281.5, "stack2": 364.5}
 RIGHT = 528.0
-RATIO_DRIVER = 6
+RATIO_DRIVER = 8
 RATIO_OUTPUT = 40
 
 # reference HBT of each mirror: place, side of its dummy, Nx
