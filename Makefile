@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam pout pulse wake biasloop standby pdc interstage
 
-.PHONY: run test unit signoff pae plots corners crossings powerup layout gds layout-png
+.PHONY: run test unit signoff pae plots results schematic crossings powerup layout gds layout-png
 
 # Every bench at typical, with the mismatch samples its rows ask for, then the table
 # of rows that signoff sim leaves
@@ -23,16 +23,18 @@ run:
 pae:
 	signoff sim signoff/romvane.toml pae --corner tt --samples 0
 
-# The rows that signoff judges over the tt mismatch run only, at the other corners
-corners:
-	@mkdir -p build/corners
-	@for corner in slow_cold slow_hot fast_cold fast_hot; do \
-	  for bench in sparam pout wake; do \
-	    signoff sim signoff/romvane.toml $$bench --corner $$corner --samples 0 \
-	      --out build/corners/$$bench.$$corner > build/corners/$$bench.$$corner.log 2>&1 & \
-	  done; \
-	done; wait
-	@cat build/corners/*.log | grep -E "^(sparam|pout|wake) "
+# Every bench at the five corners on the schematic, for the schematic column of
+# the README's results, outside CI. The sign-off itself simulates the drawn core.
+SCHEMATIC_BENCHES := sparam zcol pout pulse wake biasloop standby pdc interstage
+SCHEMATIC_JOBS ?= 6
+
+schematic:
+	@mkdir -p build/schematic
+	@for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	  for bench in $(SCHEMATIC_BENCHES); do echo "$$bench $$corner"; done; \
+	done | xargs -P $(SCHEMATIC_JOBS) -L 1 sh -c 'signoff sim signoff/romvane.toml $$0 --corner $$1 \
+	  --schematic --samples 0 -j 1 --out build/schematic/$$0.$$1 > build/schematic/$$0.$$1.log 2>&1'
+	@cat build/schematic/*.log | grep -E "^[a-z]+ [a-z_]+: "
 
 # CROSSINGS
 # Run once a revision, outside CI, each with the shortest bench that shows it.
@@ -95,7 +97,7 @@ END {
 endef
 export CROSSING_LINE
 
-crossings:
+crossings: layout
 	@$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix crossing.,$(CROSSINGS))
 	@cat $(foreach name,$(CROSSINGS),build/crossings/$(name).line)
 
@@ -108,6 +110,10 @@ crossing.%:
 # Power-up order, outside CI: VCC2 ramps up with VCC1 held at 0 V and EN low
 powerup:
 	signoff sim benches/powerup.toml powerup --corner fast_hot --samples 0 --out build/powerup
+
+# The results tables of README.md and doc/corners.rst, from the runs in build/
+results:
+	$(PYTHON) doc/results.py
 
 # The datasheet plots in doc/, from the records that `make run` leaves (needs matplotlib)
 plots:

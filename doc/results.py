@@ -1,0 +1,68 @@
+"""Prints the results tables of README.md and doc/corners.rst from the runs in build/.
+
+Sources: the sign-off run of signoff/romvane.toml (build/signoff/romvane/spec/values.csv,
+extracted core), `make schematic` (build/schematic/, schematic) and `make crossings`
+(build/crossings/, extracted core). Run by `make results`; the tables are pasted by hand.
+"""
+import csv
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+FIGURE = re.compile(r"([a-z0-9_]+)=(-?[0-9.e+-]+)")
+
+
+def signoff_rows(path):
+    """Row name -> list of (where, value) from the sign-off run."""
+    rows = defaultdict(list)
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            try:
+                rows[record["row"]].append((record["where"], float(record["value"])))
+            except ValueError:
+                continue
+    return rows
+
+
+def schematic_figures(folder):
+    """(bench, corner) -> {figure: value} from the logs of make schematic."""
+    figures = {}
+    for log in Path(folder).glob("*.log"):
+        bench, corner = log.stem.split(".", 1)
+        for line in log.read_text().splitlines():
+            if line.startswith(f"{bench} {corner}: "):
+                figures[bench, corner] = {k: float(v) for k, v in FIGURE.findall(line.split(": ", 1)[1])}
+    return figures
+
+
+def worst(values, bound):
+    pick = min if bound == "min" else max
+    return pick(values, key=lambda item: item[1])
+
+
+def main(signoff_csv, schematic_folder, *configs):
+    text = "\n".join(Path(config).read_text() for config in configs)
+    specs = re.findall(r'\[\[spec\]\]\n(.*?)(?=\n\[\[|\n# [A-Z]|\Z)', text, re.S)
+    rows = signoff_rows(signoff_csv)
+    schematic = schematic_figures(schematic_folder)
+    print("| Row | Limit | Schematic, worst corner | Extracted core, worst |")
+    print("|---|---|---|---|")
+    for text in specs:
+        fields = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', text, re.M))
+        name, figure = fields["name"], fields.get("figure", "")
+        bound = "min" if "min" in fields else "max"
+        limit = f'{"at least" if bound == "min" else "at most"} {fields.get(bound)} {fields.get("unit", "")}'.strip()
+        bench, _, key = figure.partition(".")
+        corners = re.findall(r'"(\w+)"', fields.get("corners", "")) if "corners" in fields else CORNERS
+        found = [(corner, schematic[bench, corner][key]) for corner in corners
+                 if (bench, corner) in schematic and key in schematic[bench, corner]]
+        cell = f"{worst(found, bound)[1]:.4g} ({worst(found, bound)[0]})" if found else "not run"
+        extracted = f"{worst(rows[name], bound)[1]:.4g} ({worst(rows[name], bound)[0]})" if rows.get(name) else "not run"
+        print(f"| {name} | {limit} | {cell} | {extracted} |")
+
+
+if __name__ == "__main__":
+    main(*(sys.argv[1:] or ["build/signoff/romvane/spec/values.csv", "build/schematic",
+                            "signoff/romvane.limits.toml", "signoff/romvane.toml"]))

@@ -9,21 +9,24 @@ conjugate of the driver's output impedance at 24 GHz, with no 50 ohm node
 between them. Only the common-emitter bases switch with EN; the cascode bases
 stay biased on their cap_cmim in standby, so nothing large recharges at wake.
 
-This revision is the whole amplifier as first-cut transistors, met at the
-typical corner. Closing the corners and drawing the layout come next.
+The core (both stacks, the bias cells and their cap_cmim and rppd parts) is
+drawn by layout/romvane_core.py, passes the kit's DRC and LVS, and every row
+is simulated on its extracted netlist. The lumped coils, loops and the
+inter-stage line stay outside the drawn core in cells/romvane_pa.sp.
 
 ## Block diagram
 
 ```
-            VCC1 --coil--+                          VCC2 --coil--+--trap
-                         |                                       |
+            VCC1 --coil--+                            VCC2 --coil--+--48 GHz trap, damper
+                         |                                         |
 RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil--> RFOUT
-  (60 pH degeneration) |  |     (141 pH shunt, 326 fF series)    |   |   (20 ohm load line)
-              bias1 ---+  +----- cascode_bias (cb1 on VCC1, cb2 on VCC2) -----+
-                 |                                   ^               |
-    IREF1 --> bias_mirror                            |         bias_mirror <-- IREF2
-                 ^                                   |               ^
-                 +------------- enable_buffer <-- EN (VDDL logic) ---+
+ (40 pH degeneration,    |  |     (290 pH shunt, 2 pF series)      |   |   (24 ohm load line)
+  rsil shunt feedback)   |  +----- cascode_bias (cb1 on VCC1, cb2 on VCC2) -----+
+              bias1 -----+                                  ^          |
+                 |                                          |        bias2
+    IREF1 --> bias_mirror                                   |          |
+                 ^                                          |     bias_mirror <-- IREF2
+                 +----------------- enable_buffer <-- EN (VDDL logic) --+
 ```
 
 ## Ports
