@@ -45,85 +45,75 @@ RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil
 
 ## Results
 
-Every figure comes from the schematic, since no cell is drawn yet. The
-sign-off run is `signoff run signoff/romvane.toml` as `make test` runs it: the
-rows with a mismatch run (s21, pout, vce_peak, wake, pdc) over 12 fixed seeds
-at tt, the others at the five corners. The tt column is the nominal run of
-each bench at tt (`signoff sim signoff/romvane.toml BENCH --corner tt
---samples 0`).
+Every row is signed off on the extracted core: `signoff run
+signoff/romvane.toml` (run by `make test`) simulates the netlist that
+`signoff extract` writes from build/gds/romvane_core.gds, at the five
+corners, with the rows that have samples over 12 fixed seeds at tt. The
+schematic column comes from `make schematic`, every bench at the five corners
+on the schematic with no mismatch. Each cell gives the worst value and where
+it lies. The table is printed by doc/results.py (`make results`) from those
+two runs.
 
-| Row | Limit | tt | Worst in the sign-off run | Where |
-|---|---|---|---|---|
-| main_typ, output power 20 ns after EN, 0 dBm in | at least 7 dBm | 11.87 dBm | 11.87 dBm | tt |
-| main, the same at every corner | at least 7 dBm | 11.87 dBm | 7.61 dBm | slow_hot |
-| s21 at 24 GHz | at least 12 dB | 17.97 dB | 17.86 dB | tt, seed 4 |
-| pout, settled, 0 dBm in | at least 7 dBm | 11.89 dBm | 11.75 dBm | tt, seed 11 |
-| vce_peak, any HBT | at most 2.4 V | 2.17 V | 2.30 V | tt, seed 7 |
-| s11, 23 to 25 GHz | at most -6 dB | -16.07 dB | -11.45 dB | slow_hot |
-| rollett_k, 1 to 60 GHz | above 1 | 187 | 144 | fast_cold |
-| delta, 1 to 60 GHz | below 1 | 0.904 | 0.924 | fast_cold |
-| wake to 10% | at most 20 ns | 2.61 ns | 2.83 ns | tt, seed 9 |
-| bias_loop overshoot | at most 20% | 1.23% | 2.30% | fast_cold |
-| standby current | at most 10 uA at fast_hot | 1.13 uA | 2.53 uA | fast_hot |
-| pdc | at most 90 mW at tt | 71.0 mW | 80.6 mW | tt, seed 12 |
-| pae_stretch (gates nothing) | at least 12% | 12.76% | 12.76% | tt |
-| s11_stretch (gates nothing) | at most -10 dB | -16.07 dB | -16.07 dB | tt |
-| model_gain, model_envelope | | not built | | |
-| sequencer rows | | not built | | |
+RESULTS_TABLE
 
-The sign-off run judges s21, pout, vce_peak and wake over the mismatch run at
-tt only. `make corners` runs their benches at the other four corners
-(`signoff sim ... --samples 0`, schematic), which read:
+The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
+errors, an LVS match, the core's area (215,300 um2) and the inter-stage
+mismatch loss on the extracted nets at every corner (CORE_MATCH).
 
-| Corner | S21 | pout | vce_peak | wake |
-|---|---|---|---|---|
-| slow_cold | 17.58 dB | 10.50 dBm | 1.81 V | 3.25 ns |
-| slow_hot | 14.53 dB | 7.62 dBm | 1.69 V | 3.57 ns |
-| fast_cold | 19.95 dB | 14.03 dBm | 3.05 V, over the limit | 1.88 ns |
-| fast_hot | 17.34 dB | 12.50 dBm | 2.36 V | 2.18 ns |
+Rows of the plan that are targets, not locked limits, and are missed:
 
-At fast_cold the output CB device peaks at 3.05 V, which signoff/pending
-lists for the corner work. slow_hot meets the output power row but sits below
-the 8.3 dBm that the plan budgets for it.
+- S21 at tt is near 20 dB on the extracted core, above the planned 14 to
+  17 dB, because the output must reach 7 dBm at slow_hot from 0 dBm
+  (see doc/failures.rst).
+- The settled output at slow_hot is near 7.5 dBm, under the planned
+  8.3 dBm. The output network is about 72% efficient with Q 15 coils.
+- The output stack wakes to 10% within 16 ns at the slow corners, over the
+  planned 15 ns to 3%.
 
-The inter-stage bench (interstage, tt, schematic) reads a driver output of
-7.46 + j22.2 ohm against a network input of 5.37 - j22.2 ohm, a mismatch
-loss of 0.12 dB. doc/interstage.rst derives the match, and doc/sparam.png and
-doc/interstage.png show the curves (drawn by `make plots` from the tt
-records of `make run`).
+The crossings of the corners (`make crossings`, on the extracted core) are in
+doc/corners.rst. doc/interstage.rst derives the inter-stage match and
+doc/layout.png shows the drawn core.
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the
-project. Both were caught in the sign-off run.
+project. The two circuit faults lie inside the drawn core, so each patch
+changes the layout script too and the GDS is drawn again.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| reference_two_units | the mirror reference drawn with two emitter units, which halves both stack currents | main at slow_hot, 6.35 dBm |
-| interstage_cap_in_nm | the inter-stage cap_cmim's width typed in nm, a thousand times too little area | main_typ, -46.7 dBm |
+| reference_two_units | both mirror references drawn with two emitter units | istack_output (FAULT_REF) |
+| interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ (FAULT_CIS) |
+| layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
 
 ## Commands
 
-`make run` simulates the amplifier at typical, one bench after another, with
-the mismatch samples that its rows ask for, and prints the table of rows.
-`make test` is what CI runs: the tests of the measurement code, then
-`signoff run` on every configuration in signoff/. `make pae` runs the power-added efficiency sweep
-alone, and `make corners` the output power, wake and S-parameter benches at
-the four corners other than tt.
+| Command | What it does |
+|---|---|
+| `make test` | what CI runs: the tests of the measurements, the layout, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws build/gds/romvane_core.gds with layout/romvane_core.py |
+| `make run` | every bench at tt, with the mismatch samples its rows ask for |
+| `make schematic` | every bench at the five corners on the schematic |
+| `make crossings` | the crossings of the corners, once a revision, outside CI |
+| `make powerup` | VCC2 up with VCC1 absent and EN low, at fast_hot |
+| `make pae` | the power-added efficiency sweep alone |
+| `make results`, `make plots`, `make layout-png` | the tables and pictures of the documents |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-on signoff/pending, which lists what is not met or not built yet.
+with ngspice, KLayout's Python module and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is on signoff/pending, which lists what is not
+met or not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per leaf cell, and the top netlist romvane_pa.sp |
+| cells/ | one hand-written SPICE subcircuit per leaf cell, the core romvane_core.sp and the top netlist romvane_pa.sp |
+| layout/ | the script that draws the core with the kit's PCells |
 | models/ | the lumped coil model (Q of 15 at 24 GHz) |
-| benches/ | plain ngspice decks, one per bench, and the reference generator they share |
-| measure/ | the measurements the benches call after ngspice (DFT, settling, overshoot, K, supply power) |
-| signoff/ | the configuration, the copies of the locked limits and corners, and the pending list |
+| benches/ | plain ngspice decks, one per bench, the reference generator and supplies they share, and the crossings' configuration |
+| measure/ | the measurements the benches call after ngspice (DFT, settling, overshoot, K and mu, supply power, collector impedance) |
+| signoff/ | the configurations, the copies of the locked limits and corners, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review, the inter-stage match, and the design failures |
+| doc/ | the design review, the inter-stage match, the corners, the design failures, and the scripts of the pictures and tables |
