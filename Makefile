@@ -139,8 +139,11 @@ signoff:
 # LAYOUT
 # The drawn core, build/gds/romvane_core.gds, which signoff/romvane_core.toml checks
 
+# The kit's PCell library writes a file of a fixed name in the temporary
+# folder and removes it, so parallel builds (the fault runs) each get a folder
+# of their own.
 layout gds:
-	$(PYTHON_EXE) layout/romvane_core.py
+	@tmp=$$(mktemp -d); TMPDIR=$$tmp $(PYTHON_EXE) layout/romvane_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # The layout picture in doc/, from the GDS that make layout writes
 layout-png: layout

@@ -203,9 +203,10 @@ and the sequencer.
      - high
      - 86% of the inter-stage power went into a 7 ohm shunt at the output
        bases, and a 100 ohm collector resistor took as much again.
-     - Both resistors are gone. A smaller driver (six emitters, 3.5 mA) with
-       rsil shunt feedback sets the gain, and the interstage bench prints how
-       the network's power divides.
+     - Both resistors are gone. A smaller driver (eight emitters, 4.6 mA,
+       two thirds of the first) with rsil shunt feedback sets the gain, and
+       the interstage bench prints how the network's power divides (99% past
+       the line resistor on the extracted core at tt).
      - interstage bench figures, s21 and rollett_k rows, pdc_drive
      - now
    * - R20
@@ -220,16 +221,17 @@ and the sequencer.
      - medium
      - The driver's wake fell off a cliff when the one-shot ran short, and
        the rhigh one-shot was shortest at fast_hot.
-     - The one-shot is an rppd and cap_cmim of 9 to 16 ns, at least twice the
-       driver's need at every corner but slow_hot (1.8 times), and the wake
-       bench prints the driver's wake.
+     - The one-shot is an rppd and cap_cmim of 5.4 to 9.2 ns, past the
+       driver's wake at every corner, and the input DC block is 0.8 pF, so the
+       driver's CE base needs half the charge. The wake bench prints the
+       driver's wake.
      - wake_driver row at every corner
      - now
    * - R22
      - medium
      - At slow_hot the output CE sat with its base-collector junction 0.25 V
        forward while the CB had unused headroom.
-     - The PTAT drop of cascode_bias is lowered, so the CB sits near 0.9 V at
+     - The PTAT drop of cascode_bias is lowered, so the CB sits near 0.85 V at
        slow_hot and the CE keeps its junction reverse biased.
      - pout_corners and main at slow_hot
      - now

@@ -137,6 +137,72 @@ The output stage peaked at 2.48 V at turn-on at fast_hot
    per-device caps. A 15 pF reservoir behind 6 ohm on cb2 now carries that
    charge, and the turn-on peak is 2.33 V (pout, fast_hot).
 
+The drawn core
+--------------
+
+These notes come from the benches on the extracted core (``signoff sim
+signoff/romvane.toml BENCH --corner CORNER --samples 0``) while the core was
+drawn and the coils outside it were retuned.
+
+A bypass bank fed at one end starved the output tank
+   Estimating the supply-bypass return as the whole 237 um bank fed at its
+   pin (40 pH) dropped the output collector's load from 25 to 11.5 ohm at tt,
+   because the tank coil returns through that loop. At 24 GHz the current
+   flows in the caps nearest the pins, so the loops are now 20 pH, and the
+   doubled-loop crossing covers the rest. The tank coil went from 72 to
+   46 pH and the input coil and the inter-stage shunt coil were retuned on
+   the extracted core.
+
+The kick's end left a dip behind a 3 kohm ballast
+   With the 15.6 ns one-shot at the slow corners, the kick switches opened
+   close to the 20 ns reading, and the output stack dipped 15% at 25 ns on
+   the extracted core (wake 21.8 ns, gap error 14.9% at slow_hot), recovering
+   through Rb C. The input DC block went from 2.42 to 0.8 pF, which halves the
+   charge the driver's base needs at wake, and the one-shot's cap was halved,
+   so the kick ends by 14 ns. The output stack now wakes within 16 ns.
+
+The smaller input block cost 0.7 dB at slow_hot
+   With the 0.8 pF block and a six-emitter driver the output at slow_hot fell
+   to 6.4 dBm on the extracted core. The driver now has eight emitters
+   (4.6 mA), and 40 pH of output degeneration takes back the drive at the fast
+   corners: 7.46 dBm settled at slow_hot, 2.27 V peak at fast_cold and
+   88.2 mW under drive at tt (sign-off run, extracted).
+
+Inner nets could not be probed through romvane_pa
+   signoff maps a probe such as v(x1.x2.n) to the extracted name only where
+   the deck instantiates the listed cell itself, so the pout bench's probes
+   through romvane_pa found no vector. The outside network is now a
+   subcircuit of its own, and the pout deck instantiates the core and that
+   network side by side.
+
+Targets of the plan that are not met
+------------------------------------
+
+These are targets, not locked rows. Each was tried as recorded in the notes
+above; the rows themselves are met on the extracted core.
+
+S21 of 14 to 17 dB at tt
+   1. rppd feedback of 80 ohm: 17.1 dB at tt, but 10.4 dB at slow_hot and
+      5.4 dBm out there.
+   2. rsil feedback of 120 ohm with the 3 kohm ballast: 20.0 dB at tt,
+      7.8 dBm at slow_hot on the schematic.
+   3. Output degeneration raised from 24 to 40 pH: 20.0 dB at tt, 18.3 dB at
+      fast_cold on the extracted core. Lower gain lost the 7 dBm at slow_hot,
+      so the gain is set by the output power there.
+
+8.3 dBm settled at the worst corner
+   1. Output stack at 30 mA (IREF2 0.75 mA): 7.9 dBm at slow_hot, but 90.5 mW
+      under drive at tt.
+   2. Tank and load line recentred on slow_hot: 21.9 to 24 ohm, 7.8 dBm.
+   3. Driver of eight emitters: 7.46 dBm at slow_hot (extracted). The output
+      network with Q 15 coils is about 72% efficient, and the CB has 0.84 V
+      of DC Vce at slow_hot, which bounds the class-A swing.
+
+Wake to 3% within 15 ns
+   The output stack reaches 10% within 16 ns at the slow corners on the
+   extracted core (kick and ballast as above). The 3% budget was not reached;
+   the main row at slow_hot reads 7.36 dBm.
+
 Bias mirror and enable buffer
 -----------------------------
 

@@ -38,6 +38,7 @@ def schematic_figures(folder):
 
 
 def worst(values, bound):
+    """The value nearest to failing a min or a max bound."""
     pick = min if bound == "min" else max
     return pick(values, key=lambda item: item[1])
 
@@ -52,15 +53,19 @@ def main(signoff_csv, schematic_folder, *configs):
     for text in specs:
         fields = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', text, re.M))
         name, figure = fields["name"], fields.get("figure", "")
-        bound = "min" if "min" in fields else "max"
-        limit = f'{"at least" if bound == "min" else "at most"} {fields.get(bound)} {fields.get("unit", "")}'.strip()
+        bounds = [bound for bound in ("min", "max") if re.search(rf"^{bound} = ", text, re.M)]
+        unit = fields.get("unit", "")
+        limit = " and ".join(f'{"at least" if b == "min" else "at most"} {fields[b]}' for b in bounds) + f" {unit}"
         bench, _, key = figure.partition(".")
-        corners = re.findall(r'"(\w+)"', fields.get("corners", "")) if "corners" in fields else CORNERS
+        listed = re.search(r"^corners = \[(.*)\]$", text, re.M)
+        corners = re.findall(r'"(\w+)"', listed.group(1)) if listed else CORNERS
         found = [(corner, schematic[bench, corner][key]) for corner in corners
                  if (bench, corner) in schematic and key in schematic[bench, corner]]
-        cell = f"{worst(found, bound)[1]:.4g} ({worst(found, bound)[0]})" if found else "not run"
-        extracted = f"{worst(rows[name], bound)[1]:.4g} ({worst(rows[name], bound)[0]})" if rows.get(name) else "not run"
-        print(f"| {name} | {limit} | {cell} | {extracted} |")
+        cells = []
+        for values in (found, rows.get(name, [])):
+            picks = [worst(values, b) for b in bounds] if values else []
+            cells.append(" to ".join(f"{value:.4g} ({where})" for where, value in picks) if picks else "not run")
+        print(f"| {name} | {limit.strip()} | {cells[0]} | {cells[1]} |")
 
 
 if __name__ == "__main__":

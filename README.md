@@ -54,11 +54,50 @@ on the schematic with no mismatch. Each cell gives the worst value and where
 it lies. The table is printed by doc/results.py (`make results`) from those
 two runs.
 
-RESULTS_TABLE
+| Row | Limit | Schematic, worst corner | Extracted core, worst |
+|---|---|---|---|
+| main_typ | at least 7 dBm | 9.894 (tt) | 9.887 (tt) |
+| main | at least 7 dBm | 7.599 (slow_hot) | 7.357 (slow_hot) |
+| s21 | at least 12 dB | 14.56 (fast_cold) | 19.56 (tt sample 6) |
+| s21_corners | at least 12 dB | 14.56 (fast_cold) | 18.3 (fast_cold) |
+| pout | at least 7 dBm | 7.572 (slow_hot) | 9.819 (tt sample 12) |
+| pout_corners | at least 7 dBm | 7.572 (slow_hot) | 7.463 (slow_hot) |
+| vce_peak | at most 2.4 V | 2.211 (fast_hot) | 2.051 (tt sample 2) |
+| vce_peak_corners | at most 2.4 V | 2.211 (fast_hot) | 2.272 (fast_cold) |
+| s11 | at most -6 dB | -6.027 (fast_cold) | -7.415 (fast_cold) |
+| rollett_k | at least 1.001 | 3.842 (fast_cold) | 7.462 (fast_hot) |
+| delta | at most 0.999 | 0.9212 (fast_cold) | 0.9207 (fast_cold) |
+| wake | at most 20 ns | 10.43 (slow_cold) | 12.6 (tt sample 12) |
+| wake_corners | at most 20 ns | 10.43 (slow_cold) | 15.9 (slow_cold) |
+| bias_loop | at most 20 % | 3.284 (fast_cold) | 7.499 (slow_cold) |
+| standby | at most 10 uA | 2.769 (fast_hot) | 3.066 (fast_hot) |
+| pdc | at most 90 mW | 67.37 (tt) | 70.01 (tt sample 4) |
+| pdc_drive | at most 90 mW | 92.31 (tt) | 88.17 (tt sample 3) |
+| pae_stretch | at least 12 % | not run | not run |
+| s11_stretch | at most -10 dB | -10.37 (tt) | -17.41 (tt) |
+| model_gain | at most 0.5 dB | not run | not run |
+| model_envelope | at most 1 dB | not run | not run |
+| sequencer_bench | at most 0 | not run | not run |
+| sequencer_reset | at most 0 | not run | not run |
+| sequencer_route | at most 0 | not run | not run |
+| sequencer_setup | at least 0 ns | not run | not run |
+| sequencer_hold | at least 0 ns | not run | not run |
+| wake_driver | at most 20 ns | 3.468 (slow_hot) | 4.094 (slow_hot) |
+| wake_gap | at most 10 % | 2.143 (fast_cold) | 4.58 (slow_cold) |
+| istack_output | at least 22.03 and at most 26.93 mA | 23.42 (fast_cold) to 25.85 (fast_hot) | 23.39 (fast_cold) to 25.8 (fast_hot) |
+| s21_out_of_band | at most 0 dB | 1.589 (fast_cold) | -0.612 (fast_cold) |
+| collector_harmonics | at most 30 ohm | 24.8 (fast_cold) | 22.17 (fast_hot) |
+
+The schematic column is the pre-layout view of the same cells without wiring,
+and its coils are the ones tuned to the extracted core, so it reads lower gain
+and a little more DC power under drive; the rows are signed off on the
+extracted core only. pae_stretch was not judged in the run above (its deck was
+stopped while the sweep was shortened); the model and sequencer rows are not
+built yet and stand on signoff/pending.
 
 The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
 errors, an LVS match, the core's area (215,300 um2) and the inter-stage
-mismatch loss on the extracted nets at every corner (CORE_MATCH).
+mismatch loss on the extracted nets at every corner (0.11 dB at tt, 1.81 dB at fast_cold, against a bound of 2 dB of its own).
 
 Rows of the plan that are targets, not locked limits, and are missed:
 
