@@ -115,7 +115,7 @@ powerup:
 results:
 	$(PYTHON) doc/results.py
 
-# The datasheet plots in doc/, from the records that `make run` leaves (needs matplotlib)
+# The plots in doc/, from the tt records of the sign-off runs (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
 

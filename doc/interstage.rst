@@ -10,12 +10,12 @@ reaches the output array.
 The network
 -----------
 
-The driver is a cascode with shunt feedback: an rsil of about 120 ohm and a
+The driver is a cascode of eight emitters with shunt feedback: an rsil of about 120 ohm and a
 0.6 pF block from its collector to its CE bases. The feedback, not a
 resistor to the supply, gives the driver its output resistance, so the
 power that leaves the driver is not burned on its own side. The collector
-(net drv_out) also sees the 400 pH coil to VCC1, which feeds the stack and
-forms the shunt arm. The inter-stage line (0.3 ohm and 20 pH in romvane_pa)
+(net drv_out) also sees the 290 pH coil to VCC1, which feeds the stack and
+forms the shunt arm. The inter-stage line (0.1 ohm and 5 pH in romvane_pa, 10 um between the pins)
 leads to a 2 pF cap_cmim in series (in stage_output) and to the CE bases of
 the output array, whose only other load is the 3 kohm ballast.
 
@@ -39,9 +39,9 @@ Zn = conj(Zd) at the carrier:
    \qquad
    \mathrm{Im}\,Z_n = -\mathrm{Im}\,Z_d
 
-The feedback places the driver's parallel output resistance near 50 ohm, and
-the coil detunes it so that the series part of Zd falls to the 20 to 26 ohm
-of Z_b. The coil and the series capacitor then share the reactance. The
+The feedback places the driver's parallel output resistance near 80 ohm, and
+the coil detunes it so that the series part of Zd falls to the 12 ohm of
+Z_b on the extracted core. The coil and the series capacitor then share the reactance. The
 mismatch loss between the two sides is
 
 .. math::
@@ -66,7 +66,10 @@ collector, drives a test current into each side in turn with RFIN and RFOUT
 in 50 ohm, and reads the impedance there. measure.interstage interpolates to
 24 GHz. The figures come from the interstage bench at tt, run with
 ``signoff sim signoff/romvane.toml interstage --corner tt --samples 0``,
-on the schematic and on the extracted core:
+on the schematic (``make schematic``) and on the extracted core, at the
+circuit of this revision. The coils outside the core are tuned to the
+extracted core, whose wiring adds capacitance at the output stage's bases, so
+the schematic reads a larger mismatch:
 
 .. list-table::
    :header-rows: 1
@@ -75,20 +78,20 @@ on the schematic and on the extracted core:
      - Schematic
      - Extracted core
    * - Zd, driver output
-     - 19.96 + j29.6 ohm
-     - EXTRACTED_ZD
+     - 13.01 + j25.3 ohm
+     - 12.75 + j29.4 ohm
    * - Zn, network input
-     - 25.97 - j36.6 ohm
-     - EXTRACTED_ZN
+     - 26.83 - j45.8 ohm
+     - 11.73 - j33.2 ohm
    * - Mismatch loss
-     - 0.18 dB
-     - EXTRACTED_ML
+     - 1.58 dB
+     - 0.11 dB
    * - Share taken by the line resistor
-     - 1.2%
-     - EXTRACTED_LINE
+     - 0.4%
+     - 0.9%
    * - Share reaching the series cap and the output stage
-     - 98.8%
-     - EXTRACTED_STAGE
+     - 99.6%
+     - 99.1%
 
 The first circuit matched into a 7 ohm shunt at the output bases, which took
 86% of the network's power, and its driver burned as much again in a 100 ohm

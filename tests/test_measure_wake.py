@@ -145,6 +145,16 @@ def write_wake(folder):
 GAPS = [*STACKS, "--gap", "gap5.dat", "--gap", "gap10.dat"]
 
 
+def rewrite_column(path, column, change):
+    """Rewrites one column of a wrdata file in place, value by value, given each row's time."""
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(column)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[index] = f"{change(float(row[0]), float(row[index])):.8e}"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
 @pytest.mark.parametrize("worst_gap", ["gap5", "gap10"])
 @pytest.mark.parametrize("worst_stack", ["iout", "idrv"])
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -176,15 +186,8 @@ def test_gap_run_that_did_not_start_settled_fails(signoff):
     write_wake(signoff)
     write_gap(signoff / "gap5.dat", 10.0, {"iout": 0.0, "idrv": 0.0})
     write_gap(signoff / "gap10.dat", 15.0, {"iout": 0.0, "idrv": 0.0})
-    path = signoff / "gap10.dat"
-    lines = path.read_text().splitlines()
     # Scale the driver column by a half, as a failed operating point or a wrong column would
-    header = lines[0].split()
-    index = header.index("idrv")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[index] = f"{float(row[index]) / 2:.8e}"
-    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    rewrite_column(signoff / "gap10.dat", "idrv", lambda time, value: value / 2)
     with pytest.raises(MeasureError, match="did not start settled"):
         wake.main(GAPS)
 
@@ -315,14 +318,9 @@ def test_gap_start_ends_where_en_begins_to_fall(signoff, measured, spike_at, acc
     write_wake(signoff)
     write_gap(signoff / "gap5.dat", 10.0, {"iout": 0.0, "idrv": 0.0})
     write_gap(signoff / "gap10.dat", 15.0, {"iout": 0.0, "idrv": 0.0})
-    path = signoff / "gap10.dat"
-    lines = path.read_text().splitlines()
-    index = lines[0].split().index("idrv")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        if abs(float(row[0]) - (spike_at - 0.02) * NS) < 0.015 * NS:
-            row[index] = f"{float(row[index]) * 1.03:.8e}"
-    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    spike = (spike_at - 0.02) * NS
+    rewrite_column(signoff / "gap10.dat", "idrv",
+                   lambda time, value: value * 1.03 if abs(time - spike) < 0.015 * NS else value)
     if accepted:
         assert measured(wake.main, *GAPS)["gap_error_pct"] == pytest.approx(0.0, abs=1e-3)
     else:

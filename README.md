@@ -49,8 +49,9 @@ Every row is signed off on the extracted core: `signoff run
 signoff/romvane.toml` (run by `make test`) simulates the netlist that
 `signoff extract` writes from build/gds/romvane_core.gds, at the five
 corners, with the rows that have samples over 12 fixed seeds at tt. The
-schematic column comes from `make schematic`, every bench at the five corners
-on the schematic with no mismatch. Each cell gives the worst value and where
+extracted column is that run on this revision's circuit (commit 0c30a34);
+the schematic column comes from `make schematic` on the same circuit, every
+bench at the five corners with no mismatch. Each cell gives the worst value and where
 it lies. The table is printed by doc/results.py (`make results`) from those
 two runs.
 
@@ -121,7 +122,7 @@ changes the layout script too and the GDS is drawn again.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| reference_two_units | both mirror references drawn with two emitter units | istack_output (FAULT_REF) |
+| reference_two_units | both mirror references drawn with two emitter units | istack_output, 15.9 to 21.4 mA against 22.0 to 26.9 mA at every corner |
 | interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ (FAULT_CIS) |
 | layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
 
