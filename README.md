@@ -74,7 +74,7 @@ two runs.
 | standby | at most 10 uA | 2.769 (fast_hot) | 3.066 (fast_hot) |
 | pdc | at most 90 mW | 67.37 (tt) | 70.01 (tt sample 4) |
 | pdc_drive | at most 90 mW | 92.31 (tt) | 88.17 (tt sample 3) |
-| pae_stretch | at least 12 % | not run | not run |
+| pae_stretch | at least 12 % | not run | 11.44 (tt), missed; a stretch row gates nothing |
 | s11_stretch | at most -10 dB | -10.37 (tt) | -17.41 (tt) |
 | model_gain | at most 0.5 dB | not run | not run |
 | model_envelope | at most 1 dB | not run | not run |
@@ -92,9 +92,10 @@ two runs.
 The schematic column is the pre-layout view of the same cells without wiring,
 and its coils are the ones tuned to the extracted core, so it reads lower gain
 and a little more DC power under drive; the rows are signed off on the
-extracted core only. pae_stretch was not judged in the run above (its deck was
-stopped while the sweep was shortened); the model and sequencer rows are not
-built yet and stand on signoff/pending.
+extracted core only. pae_stretch comes from the clean-clone CI run of the
+six-level sweep at commit 7cea63d, on the same circuit, because its deck was
+stopped in the run above while the sweep was shortened. The model and
+sequencer rows are not built yet and stand on signoff/pending.
 
 The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
 errors, an LVS match, the core's area (215,300 um2) and the inter-stage
@@ -123,7 +124,7 @@ changes the layout script too and the GDS is drawn again.
 | Fault | Slip | Caught by |
 |---|---|---|
 | reference_two_units | both mirror references drawn with two emitter units | istack_output, 15.9 to 21.4 mA against 22.0 to 26.9 mA at every corner |
-| interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ (FAULT_CIS) |
+| interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ, -2.46 dBm at tt |
 | layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
 
 ## Commands
