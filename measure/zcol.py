@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from measure import cli
-from measure.sparam import band, require_cover
+from measure.sparam import band, band_values
 from measure.wrdata import MeasureError
 
 PEAK_BAND_HZ = (60e9, 150e9)
@@ -22,11 +22,8 @@ def magnitude_at(freq, magnitude, points):
 
 def band_peak(freq, magnitude, peak_band):
     """Largest |Z| over the band and where it lies, the band edges interpolated."""
-    require_cover(freq, peak_band)
-    low, high = peak_band
-    inside = (freq > low) & (freq < high)
-    where = np.concatenate(([low], freq[inside], [high]))
-    values = np.concatenate((np.interp([low], freq, magnitude), magnitude[inside], np.interp([high], freq, magnitude)))
+    where = band_values(freq, freq, peak_band)
+    values = band_values(freq, magnitude, peak_band)
     peak = np.argmax(values)
     return where[peak], values[peak]
 
