@@ -1,7 +1,6 @@
 * Lumped model of the on-chip lines, outside the drawn core. The series
-* resistor gives a Q of 15 at 24 GHz and stays fixed with frequency.
-
-.param coil_q=15 coil_f0=24e9
+* resistor gives a Q of coil_q at coil_f0 (cells/romvane_values.sp) and stays
+* fixed with frequency.
 
 .subckt coil a b params: l=100p
 L1 a mid {l}

@@ -1,0 +1,33 @@
+* Values of the lines, loops and wires outside the drawn core. The top netlist
+* (cells/romvane_top.sp) and the Python model (model/) both read this list, so
+* a value typed in place of its name in the top netlist is one the model does
+* not follow.
+
+* LINES
+.param coil_q=15 coil_f0=24e9                  $ Q of every lumped line at 24 GHz
+
+* INPUT MATCH
+.param l_in=80p                                $ with the shunt feedback, cancels the driver input's capacitance
+
+* DRIVER
+.param l_e1=40p                                $ degeneration: with the shunt feedback, 50 ohm at the driver input
+.param loop_e1=5p                              $ 29 um emitter strap fed at one end
+.param loop_b1=3p                              $ CB bypass loop, split caps at each CB device
+.param loop_s1=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
+.param l_d=290p                                $ shunt arm of the conjugate match and the driver's feed
+
+* INTER-STAGE LINE
+.param r_line=0.1 l_line=5p                    $ 10 um between the drv_out and st2_in pins
+
+* OUTPUT
+.param l_e2=40p                                $ degeneration, 61 pH with the strap: trims the drive at the fast corners and holds K
+.param loop_e2=21p                             $ 126 um emitter strap fed at one end
+.param loop_b2=4p                              $ CB bypass loop, split caps at each CB device
+.param loop_s2=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
+.param l_c=46p                                 $ resonates the collector, trap, damper and drawn wiring, and feeds the stack
+.param l_t=60p                                 $ second-harmonic trap, series resonant at 48 GHz
+.param l_h=20p                                 $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
+.param l_s=180p                                $ series arm of the load-line match: 24 ohm at the collector with the tank losses
+
+* WIRE LOADS AT THE COIL TAPS
+.param c_drv_in=5f c_drv_out=8f c_st2_in=8f c_out2=10f c_otap=5f c_rfout=5f
