@@ -124,17 +124,23 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits non-zero on FAIL and ERROR; the last line is checked as well
+# The configurations run side by side, so the core's short one fills the cores
+# that the main one's longest runs leave idle. signoff exits non-zero on FAIL
+# and ERROR; the last line of each log is checked as well.
 signoff:
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@pids=(); for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  signoff run $$config 2>&1 | tee $$log; \
-	  status=$${PIPESTATUS[0]}; \
+	  signoff run $$config > $$log 2>&1 & pids+=($$!); \
+	done; \
+	failed=0; for pid in "$${pids[@]}"; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; \
 	  last=$$(tail -n 1 $$log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1 ;; esac; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; failed=1 ;; esac; \
+	done; \
+	exit $$failed
 
 # LAYOUT
 # The drawn core, build/gds/romvane_core.gds, which signoff/romvane_core.toml checks

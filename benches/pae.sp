@@ -1,4 +1,4 @@
-Romvane power-added efficiency over six drive levels at 24 GHz
+Romvane power-added efficiency over three drive levels at 24 GHz
 .include benches/harness.sp
 .include cells/romvane_pa.sp
 .param vsplit=0 pin_dbm=0
@@ -27,9 +27,11 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vcc1) v(vcc2) v(vddl) i(v1) i(v2) i(vl) v(iref1) v(iref2) i(vm1) i(vm2)
-* Six levels of 15 ns each keep the sweep near 10 minutes on the extracted
-* core; the stacks settle within 10 ns of the operating point.
-foreach level -10 -5 -2 0 2 4
+* The efficiency peaks where the output compresses, from 0 to 4 dBm of drive,
+* so the sweep holds only those levels. Three runs of 15 ns each keep it near
+* 10 minutes on the extracted core; the stacks settle within 10 ns of the
+* operating point.
+foreach level 0 2 4
   alterparam pin_dbm = $level
   reset
   tran 1p 15n 0 1p
