@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam pout pulse wake biasloop standby pdc interstage
 
-.PHONY: run test unit signoff pae plots results schematic crossings powerup layout gds layout-png
+.PHONY: run test unit signoff pae plots results schematic crossings powerup layout gds layout-png flow sequencer
 
 # Every bench at typical, with the mismatch samples its rows ask for, then the table
 # of rows that signoff sim leaves
@@ -22,6 +22,14 @@ run:
 
 pae:
 	signoff sim signoff/romvane.toml pae --corner tt --samples 0
+
+# The sequencer's self-checking bench and reset test in Icarus
+sequencer:
+	$(PYTHON) benches/sequencer/run.py
+
+# The sequencer through the stock OpenROAD flow on ihp-sg13g2, in build/flow/orfs
+flow:
+	$(PYTHON) flow/run.py
 
 # Every bench at the five corners on the schematic, for the schematic column of
 # the README's results, outside CI. The sign-off itself simulates the drawn core.
