@@ -164,8 +164,8 @@ and the sequencer.
        pa_en just before a pulse, and a lead below 5 was undefined.
      - pa_en is the OR of every pulse's window, pulses are one period apart,
        and a lead below 5 counts as 5.
-     - sequencer_bench, with both cases
-     - later
+     - sequencer_bench, with both cases and leads of 0 to 4
+     - now
    * - R15
      - medium
      - The supply bypass that holds the RF ground behind the bench's 0.5 nH
@@ -279,10 +279,11 @@ and the sequencer.
      - A short EN-low gap brought EN back with no kick, leaving the driver
        34% low 20 ns later.
      - The one-shot re-arms within 2 ns of EN falling, and the wake bench
-       holds a 5 ns and a 10 ns gap. The sequencer half comes with the
-       sequencer.
-     - wake_gap row; sequencer_bench later
-     - now, and later
+       holds a 5 ns and a 10 ns gap. The sequencer fills any gap between
+       windows shorter than 8 cycles and never holds pa_en low for fewer.
+     - wake_gap row; sequencer_bench with periods 25 and 26 and gaps of 7
+       and 8 cycles
+     - now
    * - R29
      - medium
      - The two-unit reference fault moved S21 by only 0.4 to 0.5 dB.
@@ -294,6 +295,10 @@ and the sequencer.
      - medium
      - One model bench for gain and envelope would cost about 230 CPU minutes
        in CI with its fault.
-     - The model comes as two command benches, a cheap one for gain.
-     - CI wall time once the model lands
-     - later
+     - The model comes as two command benches: model (the stages' admittance
+       fit and the whole amplifier's S-parameters, under half a CPU minute a
+       corner) for gain_error_db, and envelope (one transient) for
+       envelope_error_db. The model fault reruns only the first.
+     - model_gain, model_envelope, the model_top_level_slip fault, CI wall
+       time
+     - now

@@ -15,7 +15,7 @@ The driver is a cascode of eight emitters with shunt feedback: an rsil of about 
 resistor to the supply, gives the driver its output resistance, so the
 power that leaves the driver is not burned on its own side. The collector
 (net drv_out) also sees the 290 pH coil to VCC1, which feeds the stack and
-forms the shunt arm. The inter-stage line (0.1 ohm and 5 pH in romvane_pa, 10 um between the pins)
+forms the shunt arm. The inter-stage line (0.1 ohm and 5 pH in the parameter list cells/romvane_values.sp, 10 um between the pins)
 leads to a 2 pF cap_cmim in series (in stage_output) and to the CE bases of
 the output array, whose only other load is the 3 kohm ballast.
 

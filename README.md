@@ -12,7 +12,9 @@ stay biased on their cap_cmim in standby, so nothing large recharges at wake.
 The core (both stacks, the bias cells and their cap_cmim and rppd parts) is
 drawn by layout/romvane_core.py, passes the kit's DRC and LVS, and every row
 is simulated on its extracted netlist. The lumped coils, loops and the
-inter-stage line stay outside the drawn core in cells/romvane_pa.sp.
+inter-stage line stay outside the drawn core in cells/romvane_top.sp, with
+their values in one parameter list, cells/romvane_values.sp, which the
+Python model reads as well.
 
 ## Block diagram
 
@@ -118,14 +120,18 @@ doc/layout.png shows the drawn core.
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the
-project. The two circuit faults lie inside the drawn core, so each patch
-changes the layout script too and the GDS is drawn again.
+project. The first two circuit faults lie inside the drawn core, so each patch
+changes the layout script too and the GDS is drawn again. The model fault lies
+in the top netlist outside the core, where the model does not follow it
+because it takes its coils from the parameter list.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | reference_two_units | both mirror references drawn with two emitter units | istack_output, 15.9 to 21.4 mA against 22.0 to 26.9 mA at every corner |
 | interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ, -2.46 dBm at tt |
 | layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
+| model_top_level_slip | the driver's shunt coil typed as 209 pH in the top netlist in place of its value from the parameter list | model_gain |
+| sequencer_lead_short | the sequencer's lead count compared one cycle early | sequencer_bench |
 
 ## Commands
 
@@ -138,6 +144,8 @@ changes the layout script too and the GDS is drawn again.
 | `make crossings` | the crossings of the corners, once a revision, outside CI |
 | `make powerup` | VCC2 up with VCC1 absent and EN low, at fast_hot |
 | `make pae` | the power-added efficiency sweep alone |
+| `make sequencer`, `make flow` | the sequencer's Icarus benches, and its route through the stock OpenROAD flow |
+| `make compression`, `make pulsetrain` | records of the model outside CI: AM-AM and AM-PM at every corner, and a train of radar pulses |
 | `make results`, `make plots`, `make layout-png` | the tables and pictures of the documents |
 
 The project needs `signoff`, the sign-off command installed on the machine,
@@ -150,11 +158,14 @@ met or not built yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per leaf cell, the core romvane_core.sp and the top netlist romvane_pa.sp |
+| cells/ | one hand-written SPICE subcircuit per leaf cell, the core romvane_core.sp, the top netlist romvane_pa.sp with the network outside the core (romvane_top.sp) and its parameter list (romvane_values.sp) |
 | layout/ | the script that draws the core with the kit's PCells |
 | models/ | the lumped coil model (Q of 15 at 24 GHz) |
 | benches/ | plain ngspice decks, one per bench, the reference generator and supplies they share, and the crossings' configuration |
 | measure/ | the measurements the benches call after ngspice (DFT, settling, overshoot, K and mu, supply power, collector impedance) |
+| model/ | the Python model of the amplifier (gain, compression, wake, noise) and its two command benches |
+| rtl/ | the pulse-timing sequencer in SystemVerilog; its benches are in benches/sequencer/ |
+| flow/ | the sequencer's configuration and script for the stock OpenROAD flow on ihp-sg13g2 |
 | signoff/ | the configurations, the copies of the locked limits and corners, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
 | doc/ | the design review, the inter-stage match, the corners, the design failures, and the scripts of the pictures and tables |
