@@ -4,7 +4,8 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam pout pulse wake biasloop standby pdc interstage
 
-.PHONY: run test unit signoff pae plots results schematic crossings powerup layout gds layout-png flow sequencer
+.PHONY: run test unit signoff pae plots results schematic crossings powerup layout gds layout-png flow sequencer \
+  compression pulsetrain
 
 # Every bench at typical, with the mismatch samples its rows ask for, then the table
 # of rows that signoff sim leaves
@@ -30,6 +31,18 @@ sequencer:
 # The sequencer through the stock OpenROAD flow on ihp-sg13g2, in build/flow/orfs
 flow:
 	$(PYTHON) flow/run.py
+
+# MODEL RECORDS
+# The model's AM-AM and AM-PM at the five corners and its envelope over two
+# pulse trains at tt and slow_cold, from the envelope bench on the extracted
+# core, outside CI. ENVELOPE_CONFIG names the configuration with the bench.
+ENVELOPE_CONFIG ?= signoff/romvane.toml
+
+compression: layout
+	$(PYTHON) -m model.records compression --config $(ENVELOPE_CONFIG)
+
+pulsetrain: layout
+	$(PYTHON) -m model.records pulsetrain --config $(ENVELOPE_CONFIG)
 
 # Every bench at the five corners on the schematic, for the schematic column of
 # the README's results, outside CI. The sign-off itself simulates the drawn core.
