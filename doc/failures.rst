@@ -175,6 +175,61 @@ Inner nets could not be probed through romvane_pa
    subcircuit of its own, and the pout deck instantiates the core and that
    network side by side.
 
+The model and the sequencer
+---------------------------
+
+These notes come from the model, envelope, sequencer, flow and cosim benches
+(``signoff sim signoff/romvane.toml BENCH --corner CORNER --samples 0``, on
+the extracted core where the bench simulates the amplifier).
+
+Ideal DC feeds put 0.2 dB on the model's gain
+   The first block decks held every node of a stage at its nominal level
+   (the supply or ground) through 1 H, and the model read 0.15 to 0.24 dB
+   above the transistors at every corner. The coils' series resistors drop
+   10 to 13 mV in the whole amplifier, and 10 mV on the output emitters moves
+   the stack current. Every node is now held at its level from the whole
+   amplifier's operating point, and the error fell to 0.11 dB at tt.
+
+Ten S-parameter ports took 7.5 minutes
+   ngspice's .sp analysis on the output stage's ten ports took about 10 s a
+   frequency, where two ports took under a second for the whole sweep. The
+   block decks now drive one node at a time with 1 V AC from its DC source
+   and read every source's current, one AC run a column of the admittance
+   matrix. Both stages take about 10 s.
+
+The co-simulated pulse took 12 minutes at a 1 ps step
+   The sequencer opens its first window 8 cycles after reset, so the
+   amplifier waits 45 ns for EN. With the carrier off until the pulse, the
+   run now steps up to 50 ps and an idle pulse source holds the step to 1 ps
+   from 2.6 ns ahead of the pulse. The run takes 6 minutes and reads the
+   same 11.08 dBm.
+
+model_envelope: the wake under drive has a dip no two-time-constant envelope follows
+   The model takes the settled amplitude of its wake from the Rapp curve at
+   the wake's drive, so the fit cannot choose its final value. At tt the
+   transistors' output reaches 10.6 dBm 3 ns after EN, falls to 6.5 dBm at
+   EN + 9 ns when the one-shot releases the ballasts under drive, and climbs
+   back to 9.8 dBm by EN + 20 ns. The driver's base is pumped down by its
+   rectified base current and recovers through its 20 kohm ballast over tens
+   of ns, so the bias remembers the drive, and no ramp is quasi-static. All
+   figures are from the envelope bench on the extracted core.
+
+   1. Rising ramp from -20 to +6 dBm over 6 ns, settled value from the Rapp
+      curve: 4.48 dB at tt, 3.48 to 4.83 dB over the five corners. The Rapp
+      curve reads 12.6 dBm at 0 dBm where the output held for 45 ns reads
+      10.1 dBm.
+   2. Rising ramp over 30 ns: 4.16 dB at tt. The ramp reads 0.5 dB lower,
+      still 2 dB above the held output.
+   3. Falling ramp over 30 ns: the Rapp fit does not converge, because the
+      output at -20 dBm is 3.5 dB below the rising ramp's.
+   4. The transistors' own settled value put in, for diagnosis only: 3.1 dB
+      at tt. A monotonic envelope cannot follow the plateau and the dip.
+
+   The row stays on the pending list with 4.83 dB at slow_cold. Meeting it
+   needs a wake without the dip under drive, a circuit change to the
+   one-shot and the driver's ballast, or a model form with the kick's end in
+   it.
+
 Targets of the plan that are not met
 ------------------------------------
 
