@@ -35,9 +35,11 @@ set wr_vecnames
 
 * COLD WAKE
 * The HBTs heat with a time constant near 5 ns, so the settled currents are
-* taken from the end of a 300 ns record, never from an operating point.
+* taken from the end of a 300 ns record, never from an operating point. The
+* tight tolerance sets the step while the bias moves, and a 100 ps limit
+* gave the same wake within 5 ps as 20 ps did, in half the time.
 save v(en) @r.x1.xamp.xnet.xlc.r1[i] @r.x1.xamp.xnet.xld.r1[i]
-tran 10p 300n 0 20p
+tran 10p 300n 0 100p
 let iout = -@r.x1.xamp.xnet.xlc.r1[i]
 let idrv = -@r.x1.xamp.xnet.xld.r1[i]
 wrdata wake.dat iout idrv v(en)

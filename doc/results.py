@@ -3,6 +3,7 @@
 Sources: the sign-off run of signoff/romvane.toml (build/signoff/romvane/spec/values.csv,
 extracted core), `make schematic` (build/schematic/, schematic) and `make crossings`
 (build/crossings/, extracted core). Run by `make results`; the tables are pasted by hand.
+With --datasheet it prints the corner and mismatch tables of doc/datasheet.rst instead.
 """
 import csv
 import re
@@ -68,6 +69,52 @@ def main(signoff_csv, schematic_folder, *configs):
         print(f"| {name} | {limit.strip()} | {cells[0]} | {cells[1]} |")
 
 
+
+
+# DATASHEET
+# The table of doc/datasheet.rst: every row without samples at each corner,
+# and the rows with samples over the mismatch run, from the sign-off run.
+DATASHEET_ROWS = [
+    ("main", "pulse output, 20 ns after EN", "dBm"),
+    ("pout_corners", "settled output, 0 dBm drive", "dBm"),
+    ("s21_corners", "S21 at 24 GHz", "dB"),
+    ("s11", "highest S11, 23 to 25 GHz", "dB"),
+    ("rollett_k", "lowest K, 1 to 60 GHz", ""),
+    ("delta", "highest abs(delta), 1 to 60 GHz", ""),
+    ("vce_peak_corners", "peak Vce of any HBT", "V"),
+    ("collector_harmonics", "output collector, 60 to 150 GHz", "ohm"),
+    ("s21_out_of_band", "S21 outside 20 to 28 GHz less in-band", "dB"),
+    ("wake_corners", "output stack wake to 10%", "ns"),
+    ("wake_driver", "driver wake to 10%", "ns"),
+    ("wake_gap", "error 20 ns after a 5 or 10 ns gap", "%"),
+    ("bias_loop", "bias-loop overshoot", "%"),
+    ("istack_output", "output stack current", "mA"),
+    ("model_gain", "model S21 error", "dB"),
+    ("model_envelope", "model wake envelope error", "dB"),
+]
+MISMATCH_ROWS = [("s21", "dB"), ("pout", "dBm"), ("vce_peak", "V"), ("wake", "ns"), ("pdc", "mW"), ("pdc_drive", "mW")]
+
+
+def datasheet(signoff_csv):
+    rows = signoff_rows(signoff_csv)
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - Row\n     - Quantity\n     - Unit\n" + "".join(f"     - {corner}\n" for corner in CORNERS), end="")
+    for name, quantity, unit in DATASHEET_ROWS:
+        found = dict(rows.get(name, []))
+        cells = [f"{found[corner]:.4g}" if corner in found else "-" for corner in CORNERS]
+        print(f"   * - {name}\n     - {quantity}\n     - {unit}\n" + "".join(f"     - {cell}\n" for cell in cells), end="")
+
+    print("\n.. list-table::\n   :header-rows: 1\n")
+    print("   * - Row\n     - Unit\n     - Least\n     - Greatest\n     - Samples")
+    for name, unit in MISMATCH_ROWS:
+        values = [value for where, value in rows.get(name, []) if "sample" in where]
+        if values:
+            print(f"   * - {name}\n     - {unit}\n     - {min(values):.4g}\n     - {max(values):.4g}\n     - {len(values)}")
+
+
 if __name__ == "__main__":
-    main(*(sys.argv[1:] or ["build/signoff/romvane/spec/values.csv", "build/schematic",
-                            "signoff/romvane.limits.toml", "signoff/romvane.toml"]))
+    if sys.argv[1:2] == ["--datasheet"]:
+        datasheet(*(sys.argv[2:] or ["build/signoff/romvane/spec/values.csv"]))
+    else:
+        main(*(sys.argv[1:] or ["build/signoff/romvane/spec/values.csv", "build/schematic",
+                                "signoff/romvane.limits.toml", "signoff/romvane.toml"]))

@@ -47,57 +47,64 @@ RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil
 
 ## Results
 
-Every row is signed off on the extracted core: `signoff run
-signoff/romvane.toml` (run by `make test`) simulates the netlist that
-`signoff extract` writes from build/gds/romvane_core.gds, at the five
-corners, with the rows that have samples over 12 fixed seeds at tt. The
-extracted column is that run on this revision's circuit (commit 0c30a34);
-the schematic column comes from `make schematic` on the same circuit, every
-bench at the five corners with no mismatch. Each cell gives the worst value and where
-it lies. The table is printed by doc/results.py (`make results`) from those
-two runs.
+Every row is signed off by `signoff run signoff/romvane.toml` (run by `make
+test`), which simulates the netlist that `signoff extract` writes from
+build/gds/romvane_core.gds at the five corners, with the rows that have
+samples over 12 fixed seeds at tt. The sign-off column is the run `signoff run
+signoff/romvane.toml --release` at commit a5210e9, and the last column gives
+the view each figure comes from. The schematic column comes from `make
+schematic` at commit 0c30a34, every bench at the five corners with no
+mismatch, on the same circuit (since then only comments changed in the cells, and the
+top netlist was split into the network and its parameter list with the same
+values). Each cell
+gives the worst value and where it lies. The table is printed by
+doc/results.py (`make results`) from those two runs. The wake bench's step
+limit was raised from 20 to 100 ps after the release run, which moved its
+figures by under 5 ps at tt, slow_cold and fast_hot. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner and
+the model's figures.
 
-| Row | Limit | Schematic, worst corner | Extracted core, worst |
-|---|---|---|---|
-| main_typ | at least 7 dBm | 9.894 (tt) | 9.887 (tt) |
-| main | at least 7 dBm | 7.599 (slow_hot) | 7.357 (slow_hot) |
-| s21 | at least 12 dB | 14.56 (fast_cold) | 19.56 (tt sample 6) |
-| s21_corners | at least 12 dB | 14.56 (fast_cold) | 18.3 (fast_cold) |
-| pout | at least 7 dBm | 7.572 (slow_hot) | 9.819 (tt sample 12) |
-| pout_corners | at least 7 dBm | 7.572 (slow_hot) | 7.463 (slow_hot) |
-| vce_peak | at most 2.4 V | 2.211 (fast_hot) | 2.051 (tt sample 2) |
-| vce_peak_corners | at most 2.4 V | 2.211 (fast_hot) | 2.272 (fast_cold) |
-| s11 | at most -6 dB | -6.027 (fast_cold) | -7.415 (fast_cold) |
-| rollett_k | at least 1.001 | 3.842 (fast_cold) | 7.462 (fast_hot) |
-| delta | at most 0.999 | 0.9212 (fast_cold) | 0.9207 (fast_cold) |
-| wake | at most 20 ns | 10.43 (slow_cold) | 12.6 (tt sample 12) |
-| wake_corners | at most 20 ns | 10.43 (slow_cold) | 15.9 (slow_cold) |
-| bias_loop | at most 20 % | 3.284 (fast_cold) | 7.499 (slow_cold) |
-| standby | at most 10 uA | 2.769 (fast_hot) | 3.066 (fast_hot) |
-| pdc | at most 90 mW | 67.37 (tt) | 70.01 (tt sample 4) |
-| pdc_drive | at most 90 mW | 92.31 (tt) | 88.17 (tt sample 3) |
-| pae_stretch | at least 12 % | not run | 11.44 (tt), missed; a stretch row gates nothing |
-| s11_stretch | at most -10 dB | -10.37 (tt) | -17.41 (tt) |
-| model_gain | at most 0.5 dB | not run | not run |
-| model_envelope | at most 1 dB | not run | not run |
-| sequencer_bench | at most 0 | not run | not run |
-| sequencer_reset | at most 0 | not run | not run |
-| sequencer_route | at most 0 | not run | not run |
-| sequencer_setup | at least 0 ns | not run | not run |
-| sequencer_hold | at least 0 ns | not run | not run |
-| wake_driver | at most 20 ns | 3.468 (slow_hot) | 4.094 (slow_hot) |
-| wake_gap | at most 10 % | 2.143 (fast_cold) | 4.58 (slow_cold) |
-| istack_output | at least 22.03 and at most 26.93 mA | 23.42 (fast_cold) to 25.85 (fast_hot) | 23.39 (fast_cold) to 25.8 (fast_hot) |
-| s21_out_of_band | at most 0 dB | 1.589 (fast_cold) | -0.612 (fast_cold) |
-| collector_harmonics | at most 30 ohm | 24.8 (fast_cold) | 22.17 (fast_hot) |
+| Row | Limit | Schematic, worst corner | Sign-off run, worst | View of the sign-off figure |
+|---|---|---|---|---|
+| main_typ | at least 7 dBm | 9.894 (tt) | 9.887 (tt) | extracted core |
+| main | at least 7 dBm | 7.599 (slow_hot) | 7.357 (slow_hot) | extracted core |
+| s21 | at least 12 dB | 14.56 (fast_cold) | 19.56 (tt sample 6) | extracted core |
+| s21_corners | at least 12 dB | 14.56 (fast_cold) | 18.3 (fast_cold) | extracted core |
+| pout | at least 7 dBm | 7.572 (slow_hot) | 9.82 (tt sample 12) | extracted core |
+| pout_corners | at least 7 dBm | 7.572 (slow_hot) | 7.463 (slow_hot) | extracted core |
+| vce_peak | at most 2.4 V | 2.211 (fast_hot) | 2.052 (tt sample 3) | extracted core |
+| vce_peak_corners | at most 2.4 V | 2.211 (fast_hot) | 2.271 (fast_cold) | extracted core |
+| s11 | at most -6 dB | -6.027 (fast_cold) | -7.415 (fast_cold) | extracted core |
+| rollett_k | at least 1.001 | 3.842 (fast_cold) | 7.462 (fast_hot) | extracted core |
+| delta | at most 0.999 | 0.9212 (fast_cold) | 0.9207 (fast_cold) | extracted core |
+| wake | at most 20 ns | 10.43 (slow_cold) | 12.6 (tt sample 12) | extracted core |
+| wake_corners | at most 20 ns | 10.43 (slow_cold) | 15.9 (slow_cold) | extracted core |
+| bias_loop | at most 20 % | 3.284 (fast_cold) | 7.499 (slow_cold) | extracted core |
+| standby | at most 10 uA | 2.769 (fast_hot) | 3.066 (fast_hot) | extracted core |
+| pdc | at most 90 mW | 67.37 (tt) | 70.01 (tt sample 4) | extracted core |
+| pdc_drive | at most 90 mW | 92.31 (tt) | 88.17 (tt sample 3) | extracted core |
+| pae_stretch | at least 12 % | not run | 11.44 (tt), missed; a stretch row gates nothing | extracted core |
+| s11_stretch | at most -10 dB | -10.37 (tt) | -17.41 (tt) | extracted core |
+| model_gain | at most 0.5 dB | - | 0.1584 (slow_hot) | model against extracted core |
+| model_envelope | at most 1 dB | - | 4.828 (slow_cold), missed; on signoff/pending | model against extracted core |
+| sequencer_bench | at most 0 | - | 0 (tt) | RTL in Icarus |
+| sequencer_reset | at most 0 | - | 0 (tt) | RTL in Icarus |
+| sequencer_route | at most 0 | - | 0 (tt) | routed layout (OpenROAD) |
+| sequencer_setup | at least 0 ns | - | 0.5203 (tt) | routed layout (OpenROAD) |
+| sequencer_hold | at least 0 ns | - | 0.1008 (tt) | routed layout (OpenROAD) |
+| wake_driver | at most 20 ns | 3.468 (slow_hot) | 4.094 (slow_hot) | extracted core |
+| wake_gap | at most 10 % | 2.143 (fast_cold) | 4.58 (slow_cold) | extracted core |
+| istack_output | at least 22.03 and at most 26.93 mA | 23.42 (fast_cold) to 25.85 (fast_hot) | 23.39 (fast_cold) to 25.8 (fast_hot) | extracted core |
+| s21_out_of_band | at most 0 dB | 1.589 (fast_cold) | -0.612 (fast_cold) | extracted core |
+| collector_harmonics | at most 30 ohm | 24.8 (fast_cold) | 22.17 (fast_hot) | extracted core |
+| cosim_pulse | at least 7 dBm | - | 11.08 (tt) | extracted core with the RTL in Icarus |
 
 The schematic column is the pre-layout view of the same cells without wiring,
 and its coils are the ones tuned to the extracted core, so it reads lower gain
 and a little more DC power under drive; the rows are signed off on the
-extracted core only. pae_stretch comes from the clean-clone CI run of the
-six-level sweep at commit 7cea63d, on the same circuit, because its deck was
-stopped in the run above while the sweep was shortened. The model and
-sequencer rows are not built yet and stand on signoff/pending.
+extracted core only. The model's gain meets its row at every corner; its wake
+envelope does not, and stands on signoff/pending with its best figure and
+three recorded attempts (doc/failures.rst).
 
 The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
 errors, an LVS match, the core's area (215,300 um2) and the inter-stage
@@ -130,8 +137,8 @@ because it takes its coils from the parameter list.
 | reference_two_units | both mirror references drawn with two emitter units | istack_output, 15.9 to 21.4 mA against 22.0 to 26.9 mA at every corner |
 | interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ, -2.46 dBm at tt |
 | layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
-| model_top_level_slip | the driver's shunt coil typed as 209 pH in the top netlist in place of its value from the parameter list | model_gain |
-| sequencer_lead_short | the sequencer's lead count compared one cycle early | sequencer_bench |
+| model_top_level_slip | the driver's shunt coil typed as 209 pH in the top netlist in place of its value from the parameter list | model_gain, 1.18 dB at fast_cold and over 0.5 dB at four corners |
+| sequencer_lead_short | the sequencer's lead count compared one cycle early | sequencer_bench, 793 failures |
 
 ## Commands
 
