@@ -50,12 +50,17 @@ XRcbr cbr byp_gnd vss rppd w=4u l=0.5u
 
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
-XCop rfout vss cap_cmim w=8u l=8u                    $ 100 fF shunt arm of the load-line match
+XCop rfout byp_gnd cap_cmim w=8u l=8u                $ 100 fF shunt arm of the load-line match, returned on the CB caps' plane
 XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
 
 * HARMONIC DAMPER
 XCh htap hdamp cap_cmim w=9u l=9u                    $ 123 fF with the 20 pH tap coil: 51 ohm reactive at 24 GHz, under 15 ohm from 72 to 150 GHz
 XRh hdamp byp_gnd vss rppd w=40u l=0.67u              $ 6 ohm: damps the trap coil against the collector capacitance above 60 GHz
+
+* LOCAL BYPASS
+* 5 pF at the collector coil's cold end on the CB caps' short return: 1.3 ohm at 24 GHz, so the coil's
+* current closes here and not through the bank's longer loop
+XCloc feed byp_gnd cap_cmim w=58u l=58u
 
 * SUPPLY BYPASS
 XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH
