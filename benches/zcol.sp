@@ -1,4 +1,4 @@
-Romvane impedance at the output collector from 10 to 150 GHz
+Romvane impedance at the output collector from 10 to 150 GHz, and the output network's loss
 .include benches/harness.sp
 .include cells/romvane_pa.sp
 .param vsplit=0
@@ -26,6 +26,7 @@ set wr_singlescale
 set wr_vecnames
 ac dec 100 10e9 160e9
 let zcol = v(x1.xamp.out2)
-wrdata zcol.dat zcol
+let vload = v(rfout)
+wrdata zcol.dat zcol vload
 .endc
 .end

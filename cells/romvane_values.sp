@@ -24,8 +24,8 @@
 .param loop_e2=21p                             $ 126 um emitter strap fed at one end
 .param loop_b2=4p                              $ CB bypass loop, split caps at each CB device
 .param loop_s2=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
-.param l_c=46p                                 $ resonates the collector, trap, damper and drawn wiring, and feeds the stack
-.param l_t=60p                                 $ second-harmonic trap, series resonant at 48 GHz
+.param l_c=150p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
+.param l_t=300p                                 $ second-harmonic trap, series resonant at 48 GHz with a small cap, so it carries little 24 GHz current
 .param l_h=20p                                 $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
 .param l_s=180p                                $ series arm of the load-line match: 24 ohm at the collector with the tank losses
 

@@ -51,7 +51,7 @@ XRcbr cbr byp_gnd vss rppd w=4u l=0.5u
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
 XCop rfout byp_gnd cap_cmim w=8u l=8u                $ 100 fF shunt arm of the load-line match, returned on the CB caps' plane
-XCtr trap byp_gnd cap_cmim w=11u l=11u               $ 183 fF with the 60 pH coil shorts 48 GHz and keeps 72 GHz low
+XCtr trap byp_gnd cap_cmim w=4.88u l=4.88u           $ 37 fF with the 300 pH coil shorts 48 GHz and is -114 ohm at 24 GHz, so it takes little fundamental
 
 * HARMONIC DAMPER
 XCh htap hdamp cap_cmim w=9u l=9u                    $ 123 fF with the 20 pH tap coil: 51 ohm reactive at 24 GHz, under 15 ohm from 72 to 150 GHz

@@ -40,6 +40,32 @@ def figures(freq, impedance, peak_band=PEAK_BAND_HZ, points=HARMONICS_HZ, name="
     return result
 
 
+def network_loss(freq, impedance, load_voltage, load_ohm, fundamental, test_current=1.0):
+    """Loss in dB from the power that the test current delivers into the node to the power in the load, at
+    the fundamental. The node's own devices take their share of the input, which for a cascode's
+    collector is small against the load line."""
+    if not freq[0] <= fundamental <= freq[-1]:
+        raise MeasureError(f"the sweep from {freq[0] / 1e9:.6g} GHz to {freq[-1] / 1e9:.6g} GHz misses the "
+                           f"fundamental at {fundamental / 1e9:.6g} GHz")
+    resistance = np.interp(fundamental, freq, impedance.real)
+    voltage = np.interp(fundamental, freq, np.abs(load_voltage))
+    supplied = 0.5 * resistance * test_current ** 2
+    delivered = 0.5 * voltage ** 2 / load_ohm
+    if supplied <= 0 or delivered <= 0:
+        raise MeasureError(f"no power flows at {fundamental / 1e9:.6g} GHz: {supplied:.3g} W in, {delivered:.3g} W out")
+    if delivered > supplied * (1 + 1e-6):
+        raise MeasureError(f"the load takes {delivered:.4g} W of the {supplied:.4g} W put in: the load column or "
+                           "resistance is wrong")
+    return float(10 * np.log10(supplied / delivered))
+
+
+def load(text):
+    name, sep, ohm = text.partition(":")
+    if not name or not sep:
+        raise argparse.ArgumentTypeError(f"invalid load value: {text!r} (SIGNAL:OHM)")
+    return name, cli.positive(ohm)
+
+
 def frequencies(text):
     return [cli.positive(item) for item in text.split(",")]
 
@@ -58,6 +84,13 @@ def parser():
     result.add_argument("--at", type=frequencies, default=list(HARMONICS_HZ), metavar="F1,F2,...",
                         help="frequencies in Hz for NAME_GHZ_ohm (default 48e9,72e9,96e9)")
     result.add_argument("--name", default="zcol", help="first part of the printed names (default %(default)s)")
+    result.add_argument("--load", type=load, metavar="SIGNAL:OHM",
+                        help="complex load voltage column and the load resistance; prints network_loss_db, the "
+                        "loss from the node to the load at the fundamental for the test current")
+    result.add_argument("--fundamental", type=cli.positive, default=24e9, metavar="HZ",
+                        help="frequency of network_loss_db (default 24e9)")
+    result.add_argument("--test-current", type=cli.positive, default=1.0, metavar="A",
+                        help="AC amplitude of the test current into the node (default 1)")
     return result
 
 
@@ -65,7 +98,13 @@ def main(argv=None):
     args = parser().parse_args(argv)
     record = cli.load(args.file)
     freq = record.scale("frequency")
-    cli.emit(figures(freq, record.complex(args.signal), args.band, args.at, args.name))
+    impedance = record.complex(args.signal)
+    result = figures(freq, impedance, args.band, args.at, args.name)
+    if args.load:
+        name, ohm = args.load
+        result["network_loss_db"] = network_loss(freq, impedance, record.complex(name), ohm, args.fundamental,
+                                                 args.test_current)
+    cli.emit(result)
 
 
 if __name__ == "__main__":

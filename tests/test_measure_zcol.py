@@ -130,3 +130,53 @@ def test_input_faults(signoff, measured, fault):
     apply_fault(path, fault, "zcol")
     with pytest.raises(MeasureError):
         zcol.main(["z.dat"])
+
+
+# NETWORK LOSS
+
+def write_network(path, freq, z_in, v_load):
+    return write_wrdata(path, "frequency", freq, {"zcol": np.asarray(z_in, dtype=complex),
+                                                  "vload": np.asarray(v_load, dtype=complex)})
+
+
+@pytest.mark.parametrize("share, loss_db", [(1.0, 0.0), (0.5, 3.0103), (0.25, 6.0206), (0.794328, 1.0)])
+def test_network_loss_known_share(signoff, measured, share, loss_db):
+    # 1 A into 40 ohm puts in 20 W; the load voltage gives share x 20 W in 50 ohm, with a phase of its own
+    freq = log_sweep(10, 200)
+    volts = np.sqrt(2 * 50 * 20 * share)
+    write_network(signoff / "z.dat", freq, 40 - 25j + 0 * freq, volts * np.exp(1j * freq / (30 * GHZ)))
+    figures = measured(zcol.main, "z.dat", "--load", "vload:50")
+    assert figures["network_loss_db"] == pytest.approx(loss_db, abs=1e-3)
+
+
+def test_network_loss_reads_the_fundamental(signoff, measured):
+    # the share falls with frequency: half at 24 GHz, a quarter at 48 GHz
+    freq = log_sweep(10, 200, [24, 48])
+    share = np.clip(1.0 - freq / (48 * GHZ) * 0.75, 0.05, 1)
+    write_network(signoff / "z.dat", freq, 10 + 0 * freq, np.sqrt(2 * 50 * 5 * share))
+    assert measured(zcol.main, "z.dat", "--load", "vload:50")["network_loss_db"] == pytest.approx(
+        -10 * np.log10(1 - 0.375), abs=1e-3)
+    assert measured(zcol.main, "z.dat", "--load", "vload:50", "--fundamental", "48e9")["network_loss_db"] == \
+        pytest.approx(6.0206, abs=1e-3)
+    # the test current's amplitude counts squared
+    assert measured(zcol.main, "z.dat", "--load", "vload:50", "--test-current", "2")["network_loss_db"] == \
+        pytest.approx(-10 * np.log10(1 - 0.375) + 6.0206, abs=1e-3)
+
+
+def test_network_loss_refuses_gain_and_bad_loads(signoff, capsys):
+    freq = log_sweep(10, 200)
+    write_network(signoff / "z.dat", freq, 10 + 0 * freq, 50 + 0 * freq)
+    with pytest.raises(MeasureError, match="the load takes"):
+        zcol.main(["z.dat", "--load", "vload:50"])
+    with pytest.raises(MeasureError):
+        zcol.main(["z.dat", "--load", "missing:50"])
+    write_network(signoff / "z.dat", freq, -10 + 0 * freq, 1 + 0 * freq)
+    with pytest.raises(MeasureError, match="no power flows"):
+        zcol.main(["z.dat", "--load", "vload:50"])
+    with pytest.raises(MeasureError, match="misses the fundamental"):
+        zcol.main(["z.dat", "--load", "vload:50", "--fundamental", "5e9"])
+    for text in ("vload", "vload:0", ":50", "vload:abc"):
+        with pytest.raises(SystemExit) as error:
+            zcol.main(["z.dat", "--load", text])
+        assert error.value.code == 2
+        capsys.readouterr()
