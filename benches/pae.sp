@@ -1,4 +1,4 @@
-Romvane power-added efficiency over three drive levels at 24 GHz
+Romvane power-added efficiency at one drive level at 24 GHz
 .include benches/harness.sp
 .include cells/romvane_pa.sp
 .param vsplit=0 pin_dbm=0
@@ -27,15 +27,9 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vcc1) v(vcc2) v(vddl) i(v1) i(v2) i(vl) v(iref1) v(iref2) i(vm1) i(vm2)
-* The efficiency peaks where the output compresses, from 0 to 4 dBm of drive,
-* so the sweep holds only those levels. Three runs of 15 ns each keep it near
-* 10 minutes on the extracted core; the stacks settle within 10 ns of the
-* operating point.
-foreach level 0 2 4
-  alterparam pin_dbm = $level
-  reset
-  tran 1p 15n 0 1p
-  wrdata pae_$level v(rfout) v(vcc1) i(v1) v(vcc2) i(v2) v(vddl) i(vl) v(iref1) i(vm1) v(iref2) i(vm2)
-end
+* The stacks settle within 10 ns of the operating point, so 15 ns is enough.
+* benches/pae.py runs this deck once for each drive level, side by side.
+tran 1p 15n 0 1p
+wrdata pae v(rfout) v(vcc1) i(v1) v(vcc2) i(v2) v(vddl) i(vl) v(iref1) i(vm1) v(iref2) i(vm2)
 .endc
 .end
