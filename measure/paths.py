@@ -55,6 +55,8 @@ CUT_LIMIT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1
 # or an inside corner does not stand for the wire.
 AVERAGE_UM = 1.0
 
+HBT_PINS = {"collector": 0, "base": 1, "emitter": 2}  # order of npn13G2's nodes
+
 OPEN_OHM = 1e9
 PITCH_UM = 0.25
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -66,6 +68,8 @@ NAME = re.compile(r"[a-z][a-z0-9_]*")
 class Budget:
     current_ma: float
     budget_ohm: float
+    port: str = None    # the path has one source for each npn13G2 with its `pin` on this port
+    pin: str = None
 
 
 @dataclass
@@ -98,11 +102,14 @@ def read_table(path):
     for name, entry in table.items():
         if not NAME.fullmatch(name) or not isinstance(entry, dict):
             raise MeasureError(f"{path}: {name!r} is not a path table")
-        if set(entry) != {"current_ma", "budget_ohm"}:
-            raise MeasureError(f"{path}: path {name} needs current_ma and budget_ohm and nothing else")
-        if not all(positive_number(entry[key]) for key in entry):
+        if set(entry) not in ({"current_ma", "budget_ohm"}, {"current_ma", "budget_ohm", "port", "pin"}):
+            raise MeasureError(f"{path}: path {name} needs current_ma and budget_ohm, perhaps port and pin, "
+                               "and nothing else")
+        if not all(positive_number(entry[key]) for key in ("current_ma", "budget_ohm")):
             raise MeasureError(f"{path}: path {name} needs a positive current_ma and budget_ohm")
-        budgets[name] = Budget(float(entry["current_ma"]), float(entry["budget_ohm"]))
+        if "port" in entry and not (isinstance(entry["port"], str) and entry["port"] and entry["pin"] in HBT_PINS):
+            raise MeasureError(f"{path}: path {name} needs a port name and a pin of {', '.join(HBT_PINS)}")
+        budgets[name] = Budget(float(entry["current_ma"]), float(entry["budget_ohm"]), entry.get("port"), entry.get("pin"))
     if not budgets:
         raise MeasureError(f"{path}: no paths")
     return budgets
@@ -143,10 +150,40 @@ def read_terminals(path):
     return paths
 
 
+def read_units(path, cell):
+    """{(pin, net): count} of the npn13G2 instances in the cell's subcircuit of a netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    found, inside, seen = {}, False, False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell.lower()
+            seen |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if nodes and nodes[-1] == "npn13g2":
+                if len(nodes) != 5:
+                    raise MeasureError(f"{path}: {words[0]} is an npn13G2 without four nodes")
+                for pin, place in HBT_PINS.items():
+                    found[pin, nodes[place]] = found.get((pin, nodes[place]), 0) + 1
+    if not seen:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    return found
+
+
 # DRAWN METAL
 
 @dataclass
 class Drawn:
+    cell: str
     dbu: float
     metal: dict  # merged, so that each polygon is one island of metal
     cut: dict    # merged, so that a cut drawn twice counts once
@@ -179,7 +216,7 @@ def read_layout(path, cell=None):
         region.merge()
         return region
 
-    return Drawn(layout.dbu, {name: flat(layer) for name, layer in METALS.items()},
+    return Drawn(top.name, layout.dbu, {name: flat(layer) for name, layer in METALS.items()},
                  {name: flat(layer) for name, (layer, _, _) in CUTS.items()})
 
 
@@ -442,6 +479,21 @@ def check_names(budgets, paths, table, terminals):
         raise MeasureError(f"{table} has no entry for {', '.join(extra)} of {terminals}")
 
 
+def check_units(budgets, paths, netlist, cell):
+    """Every path that names a port has one source for each npn13G2 with its pin on that port."""
+    asked = {name: budget for name, budget in budgets.items() if budget.port}
+    if asked and netlist is None:
+        raise MeasureError(f"paths {', '.join(asked)} name a port, so they need --netlist")
+    if netlist is None:
+        return
+    units = read_units(netlist, cell)
+    for name, budget in asked.items():
+        count = units.get((budget.pin, budget.port.lower()), 0)
+        if count != len(paths[name].sources):
+            raise MeasureError(f"path {name} has {len(paths[name].sources)} sources, but {netlist} has {count} "
+                               f"npn13G2 with its {budget.pin} on {budget.port}")
+
+
 def figures(results, budgets):
     found = {}
     for result in results:
@@ -481,6 +533,8 @@ def parser():
     result.add_argument("--table", required=True, help="TOML with each path's current_ma and budget_ohm")
     result.add_argument("--pitch", type=cli.positive, default=PITCH_UM, help="grid pitch in um (default %(default)s)")
     result.add_argument("--cell", help="cell to measure (default the only top cell)")
+    result.add_argument("--netlist", help="netlist of the cell, whose npn13G2 count on each path's port must "
+                        "match the path's sources")
     return result
 
 
@@ -490,6 +544,7 @@ def main(argv=None):
     paths = read_terminals(args.terminals)
     check_names(budgets, paths, args.table, args.terminals)
     drawn = read_layout(args.gds, args.cell)
+    check_units(budgets, paths, args.netlist, drawn.cell)
     results = [solve_path(drawn, name, paths[name], budget, args.pitch) for name, budget in budgets.items()]
     for line in notes(results, budgets, paths):
         print(f"measure.paths: {line}", file=sys.stderr)

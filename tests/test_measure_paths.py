@@ -223,6 +223,62 @@ def test_source_with_no_metal_is_open(tmp_path, measured):
     assert figures["paths_excess_ohm"] == pytest.approx(1e9 - 1.0)
 
 
+# UNITS FROM THE NETLIST
+
+NETLIST = """* core, extracted
+.subckt core ve out vss
+X1 out b1 ve vss npn13g2 nx=4
+X2 out b2
++ ve vss npn13g2 nx=4
+X3 vss vss vss vss npn13g2 nx=4
+C1 ve vss 1f
+.ends
+.subckt other ve vss
+X9 vss vss ve vss npn13g2 nx=1
+.ends
+"""
+
+
+def with_units(args, table, netlist=NETLIST):
+    Path(args[4]).write_text(table)
+    (Path(args[0]).parent / "core.spice").write_text(netlist)
+    return args + ["--netlist", str(Path(args[0]).parent / "core.spice")]
+
+
+def two_sources(tmp_path):
+    shapes = [strap("Metal2", 0, 10, 0, 1)]
+    ends = {"line": {"sources": [strap("Metal2", 0, 0.25, 0, 1), strap("Metal2", 5, 5.25, 0, 1)],
+                     "sinks": [strap("Metal2", 9.75, 10, 0, 1)]}}
+    return write_case(tmp_path, shapes, ends, {"line": (1.0, 1.0)})
+
+
+def test_sources_match_the_units_on_the_port(tmp_path, measured):
+    args = with_units(two_sources(tmp_path), '[line]\ncurrent_ma = 1\nbudget_ohm = 1\nport = "VE"\npin = "emitter"\n')
+    assert "path_line_ohm" in measured(paths.main, *args)
+
+
+@pytest.mark.parametrize("table, netlist", [
+    ('port = "ve"\npin = "collector"\n', NETLIST),
+    ('port = "out"\npin = "collector"\n', NETLIST.replace("X2 out", "X2 vss")),
+    ('port = "ve"\npin = "emitter"\n', NETLIST.replace(".subckt core", ".subckt spare")),
+    ('port = "ve"\npin = "emitter"\n', NETLIST.replace("X1 out b1 ve vss", "X1 out b1 ve")),
+    ('port = "ve"\npin = "gate"\n', NETLIST),
+    ('port = "ve"\n', NETLIST),
+], ids=["no unit on the port", "one unit short", "no subcircuit", "three nodes", "bad pin", "port without pin"])
+def test_units_that_do_not_match_fail(tmp_path, table, netlist):
+    args = with_units(two_sources(tmp_path), "[line]\ncurrent_ma = 1\nbudget_ohm = 1\n" + table, netlist)
+    with pytest.raises(MeasureError):
+        paths.main(args)
+
+
+def test_port_needs_a_netlist(tmp_path):
+    args = with_units(two_sources(tmp_path), '[line]\ncurrent_ma = 1\nbudget_ohm = 1\nport = "ve"\npin = "emitter"\n')
+    with pytest.raises(MeasureError, match="need --netlist"):
+        paths.main(args[:-2])
+    with pytest.raises(MeasureError, match="No such file"):
+        paths.main(args[:-1] + [args[-1] + ".none"])
+
+
 # BAD INPUTS
 
 @pytest.fixture
