@@ -435,7 +435,9 @@ def solve_path(drawn, name, terminals, budget, pitch_um):
             opens.append((number, source))
         spread.append((nodes, weights / weights.sum() if weights.size else weights))
 
-    share = budget.current_ma / len(terminals.sources)
+    # An open source's share goes to the others, as the stack's bias would send it, so that the
+    # electromigration of a path with an open is not read low.
+    share = budget.current_ma / max(1, len(terminals.sources) - len(opens))
     injected = np.zeros(count)
     for nodes, weights in spread:
         np.add.at(injected, nodes, share * weights)

@@ -12,11 +12,14 @@ from measure.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = {**paths.METALS, **{name: layer for name, (layer, _, _) in paths.CUTS.items()}}
-DERATING = paths.DERATING
+# the kit's targets at 27 C raised to 125 C by their TC1, and Black's factor from 105 to 125 C
+HOT_SHEET_OHM = {"Metal1": 0.110 * (1 + 3400e-6 * 98), "Metal2": 0.088 * (1 + 3500e-6 * 98),
+                 "Metal3": 0.088 * (1 + 3500e-6 * 98), "TopMetal1": 0.018 * (1 + 3700e-6 * 98)}
+DERATING = 0.49973
 
 
 def sheet(layer):
-    return paths.HOT_SHEET_OHM[layer]
+    return HOT_SHEET_OHM[layer]
 
 
 def write_gds(path, shapes, child=(), places=()):
@@ -182,10 +185,10 @@ def test_wide_plate_reads_its_own_density(tmp_path):
     assert result.ohm == pytest.approx(sheet("Metal2") * 19.75 / 10, rel=0.01)
 
 
-def test_derating():
-    assert DERATING == pytest.approx(0.4997, abs=2e-4)
-    assert paths.HOT_SHEET_OHM["Metal1"] == pytest.approx(0.110 * (1 + 3400e-6 * 98))
-    assert paths.HOT_SHEET_OHM["TopMetal1"] == pytest.approx(0.018 * (1 + 3700e-6 * 98))
+def test_constants():
+    assert paths.DERATING == pytest.approx(DERATING, abs=1e-4)
+    for layer, ohm in HOT_SHEET_OHM.items():
+        assert paths.HOT_SHEET_OHM[layer] == pytest.approx(ohm)
 
 
 def test_densest_picks_window_and_whole_stretch():
@@ -212,6 +215,9 @@ def test_open_source_is_named(tmp_path, capsys):
     assert "path_split_worst_ohm = 1000000000.0" in output.out
     assert "split: source 1 (Metal2 0 3 0.25 4) reaches no sink" in output.err
     assert "source 0" not in output.err.split("reaches no sink")[0].splitlines()[-1]
+    # the open source's share flows through the other: 1 mA in 1 um of Metal2
+    ratio = float(output.out.split("path_split_em_ratio = ")[1].split()[0])
+    assert ratio == pytest.approx(1.0 / (2 * DERATING), rel=0.02)
 
 
 def test_source_with_no_metal_is_open(tmp_path, measured):
