@@ -50,9 +50,11 @@ METAL_LIMIT_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 
                          "TopMetal1": 15.0}
 CUT_LIMIT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
-# The metal density is averaged over 1 um across the current, or over the
-# whole width of a narrower wire, so that one grid edge beside a via landing
-# or an inside corner does not stand for the wire.
+# The metal density is the current crossing a row of grid edges over the
+# metal's covered width there, not over the pitch, so that a wire under the
+# pitch reads its own density. It is averaged over 1 um across the current, or
+# over the whole width of a narrower wire, so that one grid edge beside a via
+# landing or an inside corner does not stand for the wire.
 AVERAGE_UM = 1.0
 
 HBT_PINS = {"collector": 0, "base": 1, "emitter": 2}  # order of npn13G2's nodes
@@ -302,7 +304,7 @@ def lateral(grid):
 
 
 def cut_nodes(grids_by_layer, cuts, drawn):
-    """Each cut's centre in dbu and the nodes below and above it; a cut with no net metal on one side joins nothing."""
+    """Each cut's centre in um and the nodes below and above it; a cut with no net metal on one side joins nothing."""
     found = []
     for name, (_, low, high) in CUTS.items():
         for polygon in cuts[name].each():
