@@ -62,7 +62,7 @@ schematic:
 # benches/crossings.toml holds the corners with mixed passives and the 120 GHz
 # bench; the other crossings move one parameter of a locked corner.
 CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_1v8 slow_cold_2v2 slow_hot_vsplit_up fast_cold_vsplit_down \
-  fast_cold_3dbm fast_cold_loops_x2 tt_120ghz fast_cold_120ghz
+  fast_cold_3dbm fast_hot_3dbm fast_cold_loops_x2 tt_120ghz fast_cold_120ghz
 CROSSING_JOBS ?= 6
 
 crossing.slow_hot_bcs: BENCHES = sparam pout
@@ -84,6 +84,9 @@ crossing.fast_cold_vsplit_down: AT = --at vsplit=-0.4
 crossing.fast_cold_3dbm: BENCHES = pout
 crossing.fast_cold_3dbm: CORNER = fast_cold
 crossing.fast_cold_3dbm: AT = --at pin_dbm=3
+crossing.fast_hot_3dbm: BENCHES = pout
+crossing.fast_hot_3dbm: CORNER = fast_hot
+crossing.fast_hot_3dbm: AT = --at pin_dbm=3
 crossing.fast_cold_loops_x2: BENCHES = sparam_wide
 crossing.fast_cold_loops_x2: CORNER = fast_cold
 crossing.fast_cold_loops_x2: AT = --at loop_scale=2 --at fstop=121e9

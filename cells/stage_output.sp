@@ -40,9 +40,9 @@ XCcb9 cb byp_gnd cap_cmim w=13u l=13u
 XCcb10 cb byp_gnd cap_cmim w=13u l=13u
 
 * CB BASE RESERVOIR
-* 3 x 5 pF behind 6 ohm: carries the base current that the saturated CB array draws at RF onset,
+* 3 x 5 pF behind about 50 ohm (4 x 0.5 um of rppd): carries the base current that the saturated CB array draws at RF onset,
 * before the bias loop settles (a 0.2 V sag of cb2 raised the fast_hot turn-on peak to 2.48 V),
-* and the 6 ohm damps the CB base loop above the band.
+* and the resistor damps the CB base loop above the band.
 XCcbr1 cb cbr cap_cmim w=58u l=58u
 XCcbr2 cb cbr cap_cmim w=58u l=58u
 XCcbr3 cb cbr cap_cmim w=58u l=58u
