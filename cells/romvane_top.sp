@@ -11,22 +11,28 @@
 Xlin rfin drv_in coil l={l_in}
 
 * DRIVER COILS AND GROUND LOOPS
-Xle1 ve1 ve1_loop coil l={l_e1}
+* The drawn paths from the devices to the emitter and collector ports carry
+* their resistance here, since the extraction holds capacitance only
+Rve1 ve1 ve1_r {r_ve1}
+Xle1 ve1_r ve1_loop coil l={l_e1}
 Lve1 ve1_loop vss {loop_e1*loop_scale}
 Lvb1 vb1 vss {loop_b1*loop_scale}
 Lvs1 vs1 vss {loop_s1*loop_scale}
-Xld drv_out vcc1 coil l={l_d}
+Rdrv_out drv_out drv_out_r {r_drv_out}
+Xld drv_out_r vcc1 coil l={l_d}
 
 * INTER-STAGE LINE
 Rw_is line_in is_mid {r_line}
 Lw_is is_mid st2_in {l_line*loop_scale}
 
 * OUTPUT COILS AND GROUND LOOPS
-Xle2 ve2 ve2_loop coil l={l_e2}
+Rve2 ve2 ve2_r {r_ve2}
+Xle2 ve2_r ve2_loop coil l={l_e2}
 Lve2 ve2_loop vss {loop_e2*loop_scale}
 Lvb2 vb2 vss {loop_b2*loop_scale}
 Lvs2 vs2 vss {loop_s2*loop_scale}
-Xlc out2 vcc2 coil l={l_c}
+Rout2 out2 out2_r {r_out2}
+Xlc out2_r vcc2 coil l={l_c}
 Xlt out2 trap2 coil l={l_t}
 Xlh out2 htap coil l={l_h}
 Xls otap rfout coil l={l_s}

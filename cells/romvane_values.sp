@@ -13,6 +13,7 @@
 .param l_e1=40p                                $ degeneration: with the shunt feedback, 50 ohm at the driver input
 .param loop_e1=5p                              $ 29 um emitter strap fed at one end
 .param loop_b1=3p                              $ CB bypass loop, split caps at each CB device
+.param r_ve1=0.5 r_drv_out=0.5                $ drawn emitter and collector paths (placeholders at the budget until measured)
 .param loop_s1=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
 .param l_d=290p                                $ shunt arm of the conjugate match and the driver's feed
 
@@ -23,6 +24,7 @@
 .param l_e2=40p                                $ degeneration, 61 pH with the strap: trims the drive at the fast corners and holds K
 .param loop_e2=21p                             $ 126 um emitter strap fed at one end
 .param loop_b2=4p                              $ CB bypass loop, split caps at each CB device
+.param r_ve2=0.1 r_out2=0.2                   $ drawn emitter and collector paths (placeholders at the budget until measured)
 .param loop_s2=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
 .param l_c=150p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
 .param l_t=300p                                 $ second-harmonic trap, series resonant at 48 GHz with a small cap, so it carries little 24 GHz current

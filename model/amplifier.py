@@ -14,6 +14,7 @@ NETWORK_VALUES = [
     "coil_q", "coil_f0", "l_in", "l_e1", "loop_e1", "loop_b1", "loop_s1", "l_d", "r_line", "l_line",
     "l_e2", "loop_e2", "loop_b2", "loop_s2", "l_c", "l_t", "l_h", "l_s",
     "c_drv_in", "c_drv_out", "c_st2_in", "c_out2", "c_otap", "c_rfout",
+    "r_ve1", "r_drv_out", "r_ve2", "r_out2",
 ]
 
 # The benches feed each supply through 0.5 nH and 0.2 ohm
@@ -37,22 +38,26 @@ def network_elements(freq, values):
         ("rfin", "drv_in", coil(v["l_in"])),
 
         # driver coils and loops
-        ("ve1", "ve1_loop", coil(v["l_e1"])),
+        ("ve1", "ve1_r", resistor_impedance(freq, v["r_ve1"])),
+        ("ve1_r", "ve1_loop", coil(v["l_e1"])),
         ("ve1_loop", GROUND, inductor_impedance(freq, v["loop_e1"])),
         ("vb1", GROUND, inductor_impedance(freq, v["loop_b1"])),
         ("vs1", GROUND, inductor_impedance(freq, v["loop_s1"])),
-        ("drv_out", "vcc1", coil(v["l_d"])),
+        ("drv_out", "drv_out_r", resistor_impedance(freq, v["r_drv_out"])),
+        ("drv_out_r", "vcc1", coil(v["l_d"])),
 
         # inter-stage line
         ("drv_out", "is_mid", resistor_impedance(freq, v["r_line"])),
         ("is_mid", "st2_in", inductor_impedance(freq, v["l_line"])),
 
         # output coils and loops
-        ("ve2", "ve2_loop", coil(v["l_e2"])),
+        ("ve2", "ve2_r", resistor_impedance(freq, v["r_ve2"])),
+        ("ve2_r", "ve2_loop", coil(v["l_e2"])),
         ("ve2_loop", GROUND, inductor_impedance(freq, v["loop_e2"])),
         ("vb2", GROUND, inductor_impedance(freq, v["loop_b2"])),
         ("vs2", GROUND, inductor_impedance(freq, v["loop_s2"])),
-        ("out2", "vcc2", coil(v["l_c"])),
+        ("out2", "out2_r", resistor_impedance(freq, v["r_out2"])),
+        ("out2_r", "vcc2", coil(v["l_c"])),
         ("out2", "trap2", coil(v["l_t"])),
         ("out2", "htap", coil(v["l_h"])),
         ("otap", "rfout", coil(v["l_s"])),
