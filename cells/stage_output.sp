@@ -40,13 +40,14 @@ XCcb9 cb byp_gnd cap_cmim w=13u l=13u
 XCcb10 cb byp_gnd cap_cmim w=13u l=13u
 
 * CB BASE RESERVOIR
-* 3 x 5 pF behind about 50 ohm (4 x 0.5 um of rppd): carries the base current that the saturated CB array draws at RF onset,
+* 3 x 5 pF behind 6 ohm: carries the base current that the saturated CB array draws at RF onset,
 * before the bias loop settles (a 0.2 V sag of cb2 raised the fast_hot turn-on peak to 2.48 V),
-* and the resistor damps the CB base loop above the band.
+* and the 6 ohm damps the CB base loop above the band. A 4 um wide resistor of about 50 ohm let the 3 dBm
+* turn-on peak at fast_hot reach 2.45 V on the schematic, against 2.33 V with this one.
 XCcbr1 cb cbr cap_cmim w=58u l=58u
 XCcbr2 cb cbr cap_cmim w=58u l=58u
 XCcbr3 cb cbr cap_cmim w=58u l=58u
-XRcbr cbr byp_gnd vss rppd w=4u l=0.5u
+XRcbr cbr byp_gnd vss rppd w=40u l=0.67u
 
 * OUTPUT NETWORK
 XCob out otap cap_cmim w=36u l=36u                   $ 2 pF DC block, nearly transparent at 24 GHz
