@@ -42,8 +42,8 @@ XCcb10 cb byp_gnd cap_cmim w=13u l=13u
 * CB BASE RESERVOIR
 * 3 x 5 pF behind 6 ohm: carries the base current that the saturated CB array draws at RF onset,
 * before the bias loop settles (a 0.2 V sag of cb2 raised the fast_hot turn-on peak to 2.48 V),
-* and the 6 ohm damps the CB base loop above the band. A 4 um wide resistor of about 50 ohm let the 3 dBm
-* turn-on peak at fast_hot reach 2.45 V on the schematic, against 2.33 V with this one.
+* and the 6 ohm damps the CB base loop above the band. A 4 um wide one of about 50 ohm raised the 3 dBm
+* turn-on peak at fast_hot by 46 mV on the schematic.
 XCcbr1 cb cbr cap_cmim w=58u l=58u
 XCcbr2 cb cbr cap_cmim w=58u l=58u
 XCcbr3 cb cbr cap_cmim w=58u l=58u
