@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -433,34 +434,23 @@ def hook_mim(channel, pins, top, bot):
 
 # BIAS MIRROR
 
-def bias_mirror(channel, name, ratio, x, ref_at, outward, ref_nx, iref, bias, vcc="vcc1"):
-    """Beta-helper mirror. Its reference HBT is drawn at ref_at, in the row of
-    the stage's CE array, with a dummy on its outer side (outward = +1 is the
-    right, where the CE array lies to the left). A larger reference grows away
-    from its dummy. Returns the right end and the reference, dummy and tap."""
+def bias_mirror(channel, name, ratio, x, upper_x, iref, bias, vcc="vcc1"):
+    """Beta-helper mirror without its reference HBT, which the stage draws in the
+    middle of its CE array. The helper row starts at upper_x. Returns the right
+    end and the nets of the reference's collector and base."""
     rb = 120000 / ratio
     kick = 2 * (40 // ratio)        # 0.3 um switch fingers across N x Rb, ratio times as many across Rb
     refc, refb, fc, fe, stand = (f"{name}.{net}" for net in ("refc", "refb", "fc", "fe", "stand"))
     channel.local([iref, bias, refc, refb, fc, fe, stand])
 
-    # reference and dummy
-    grown = 1.85 * (ref_nx - 1)
-    ref = put(hbt(ref_nx), ref_at[0] - (grown if outward > 0 else 0), ref_at[1])
-    dummy = put(dummy_hbt(), ref_at[0] + 5.8 * outward, ref_at[1])      # rings overlap at a 5.8 um pitch
-    hook_hbt(channel, ref, c=refc, b=refb, e="vss")
-    channel.stub("vss", dummy["e"].right - 0.35, dummy["e"].bottom + 0.2, start=2)
-    tap = put(ptap(12.4 + grown), min(dummy["box"].left, ref["box"].left), ref["box"].bottom - 1.8)
-    vias(ref["e"].right - 0.35, tap["t"].center().y, 1, 2)       # tap on the reference's vss stub
-
     # helper, diode and follower
-    upper = Row(channel, True, ref["box"].right + 1.0 if outward < 0 else x)
+    upper = Row(channel, True, upper_x)
     drop = upper.add(hbt(10))                                    # Nx=10 diode at a tenth of the density
     hook_hbt(channel, drop, c=iref, b=iref, e=refc)
     follower = upper.add(hbt(1))
     hook_hbt(channel, follower, c=fc, b=iref, e=fe)
     hook_res(channel, upper.add(res("rppd", 2, 2.04)), a=fc, b=vcc)  # 300 ohm
     hook_res(channel, upper.add(res("rppd", 1, 5.5)), a=stand, b=fe)  # 1.5 k
-    assert outward < 0 or upper.x < ref["box"].left, "the helper row runs under the reference"
     right = upper.x
 
     # switches and clamps
@@ -482,7 +472,7 @@ def bias_mirror(channel, name, ratio, x, ref_at, outward, ref_nx, iref, bias, vc
         dev = res("rppd", w, segment(l, w, bends), bends, turn=True)
         hook_res(channel, lower.slide(dev, lift, {"a": a, "b": b}), a=a, b=b)
         right = max(right, lower.x)
-    return {"right": right, "ref": ref, "dummy": dummy, "tap": tap}
+    return {"right": right, "refc": refc, "refb": refb}
 
 
 # CASCODE BIAS
@@ -590,95 +580,13 @@ def enable_buffer(channel, x, vcc="vcc1"):
 
 
 # RF STAGES
-# Each stage is a CE row beside its mirror's reference and a CB row over it,
-# mirrored so that the CB collectors face the CE collectors across a TopMetal1
-# collector bus. The CE emitters go to a TopMetal1 strap over the CE row, the
-# CB bases up to a TopMetal1 bar under their caps.
-
-def cascode(nx, count, first, direction, risers):
-    """`count` units from `first` outwards (direction -1 is to the left) with a
-    dummy at the far end of each row; `risers` are the bias and cb risers on
-    Metal4 that cross the rows."""
-    pitch = 1.85 * nx + 3.95                    # rings overlap by 0.9 um
-    places = [first + direction * i * pitch for i in range(count + 1)]
-    ce = [put(hbt(nx), x, Y_CE) for x in places[:-1]]
-    cb = [put(hbt(nx), x, Y_CB, mirror=True) for x in places[:-1]]
-    ends = [put(dummy_hbt(nx), places[-1], Y_CE), put(dummy_hbt(nx), places[-1], Y_CB, mirror=True)]
-    left = min(unit["box"].left for unit in ce + ends)
-    right = max(unit["box"].right for unit in ce + ends)
-
-    def between(unit, avoid=risers.values()):
-        """Places between two emitters that clear the risers."""
-        xs = [unit["e"].left + 1.85 * (i + 1) for i in range(nx - 1)]
-        return [x for x in xs if all(abs(x - r) > 0.8 for r in avoid)]
-
-    # CE bases on a Metal1 plate under the row, fed from the bias riser
-    bases = [unit["b"] for unit in ce]
-    feed = risers["bias"]
-    box(METAL[1], min(feed - 0.3, *(b.left for b in bases)), Y_CE - 4.05,
-        max(feed + 0.3, *(b.right for b in bases)), bases[0].top)
-    vias(feed, Y_HANDOVER - 0.2, 2, 4)
-    wire(2, feed, Y_HANDOVER - 0.2, feed, Y_CE - 3.85)
-    vias(feed, Y_CE - 3.85, 1, 2)
-
-    # CE emitters: Metal3 bus over the straps, stacked to the TopMetal1 strap
-    straps = [unit["e"] for unit in ce]
-    box(METAL[3], min(s.left for s in straps), straps[0].bottom, max(s.right for s in straps), straps[0].top)
-    for x in (x for unit in ce for x in between(unit)):
-        vias(x, Y_CE, 3, 6)
-    box(METAL[6], left, Y_CE - 1.2, right, Y_CE + 1.6)             # clear of the base plate
-
-    # CE collectors on Metal2 to the CB emitter straps, all on one Metal3 bus
-    for unit in ce:
-        for i in range(nx):
-            x, y = unit["e"].left + 0.925 + 1.85 * i, unit["c"].center().y
-            vias(x, y, 1, 2)
-            box(METAL[2], x - 0.25, y, x + 0.25, Y_CB)
-            vias(x, Y_MID, 2, 3)
-    box(METAL[3], min(s.left for s in straps), Y_MID - 0.5, max(s.right for s in straps), Y_MID + 0.5)
-
-    # CB collectors down to the TopMetal1 bus between the rows
-    for unit in cb:
-        for x in between(unit):
-            box(METAL[1], x - 0.25, Y_OUT, x + 0.25, unit["c"].center().y)
-            vias(x, Y_OUT, 1, 6)
-    box(METAL[6], left, Y_CE + 5.2, right, Y_CE + 9.5)
-
-    # CB bases up to the TopMetal1 bar; the cb riser joins them there
-    stacks = []
-    for unit in cb:
-        for x in between(unit, [risers["bias"]]):
-            vias(x, unit["b"].center().y + 0.015, 1, 2)        # off centre, clear of the strap
-            box(METAL[2], x - 0.15, unit["b"].center().y, x + 0.15, Y_BASE)
-            vias(x, Y_BASE, 2, 6)
-            stacks.append(x)
-    box(METAL[4], risers["cb"] - 0.25, Y_HANDOVER - 0.5, risers["cb"] + 0.25, Y_BASE)
-    wire(4, risers["cb"], Y_BASE, min(stacks, key=lambda x: abs(x - risers["cb"])), Y_BASE)
-    bar = pya.DBox(min(stacks) - 0.82, Y_BASE - 0.82, max(stacks) + 0.82, Y_BASE + 0.82)
-    box(METAL[6], bar.left, bar.bottom, bar.right, bar.top)
-
-    # dummies on their row's substrate tap
-    for end, tap_y in zip(ends, (Y_CE - 4.74, Y_CB + 4.72)):
-        x = end["e"].left + 0.5
-        vias(x, tap_y, 1, 2)
-        wire(2, x, tap_y, x, end["e"].center().y)
-    return ce, cb, left, right, bar
-
-
-def emitter_vias(units):
-    """Via2 from each CE emitter strap to the Metal3 bus."""
-    for unit in units:
-        strap = unit["e"]
-        field(strap.left, strap.bottom, strap.right, strap.top, 2, 3)
-
-
-def cb_taps(left, right, middle):
-    """Substrate tap over a CB row, out to the tap strip in the middle."""
-    if left < middle:
-        put(ptap(middle - 0.39 - left), left, Y_CB + 4.33)
-    else:
-        put(ptap(right - middle - 0.39), middle + 0.39, Y_CB + 4.33)
-
+# Both rows of a stage keep the PCell's orientation (base strip below, emitter
+# strap in the middle, collector strip on top), so every unit owns a column of
+# metal: the CE emitter climbs to the TopMetal1 ve strap over the CE row, the CE
+# collector reaches the CB emitter on one Metal2 sheet, and the CB collector
+# climbs to the TopMetal1 collector bus over the CB row. The CB bases leave on
+# Metal2 between the columns; the CE bases drop to a bus under the row, fed at
+# the centre, where the mirror's reference sits between two dummies.
 
 def cap_row(side, count, x, y):
     """Caps side by side from x, their bottom plates joined."""
@@ -706,15 +614,6 @@ def join_tops(lower, upper):
         box(METAL[6], min(a.right, b.right) - 1.0, y - half, max(a.left, b.left) + 1.0, y + half)
 
 
-def tabs(bar, caps):
-    """TopMetal1 from the cascode-base bar up into each cap's top plate."""
-    for c in caps:
-        top = c["top"]
-        x = top.center().x
-        half = min(10.0, top.width() / 2)
-        box(METAL[6], x - half, bar.bottom, x + half, top.bottom + 1.0)
-
-
 def wide_res(w, l, x, y):
     """A wide rppd from (x, y) with each head brought out on Metal5 in a band 1.6 to
     2.9 um beyond it. Returns the bands below and above."""
@@ -732,13 +631,166 @@ def wide_res(w, l, x, y):
     return pya.DBox(x, y - 2.9, x + w, y - 1.6), pya.DBox(x, y + l + 1.6, x + w, y + l + 2.9)
 
 
-def bank(x, bypass, damper, rdp, riser, climb=None):
-    """A row of four bypass caps under two rows of four damper caps, the damper
-    rppd between them, and the feed riser into the bypass row, climbing at
-    `climb` if given. Returns the bypass and damper caps."""
-    feed = cap_row(bypass, 4, x, Y_BANK)
+
+PITCH = {4: 11.35, 1: 5.8}      # origin to origin, rings overlapping by 0.9 um
+ROW = 6.21                      # CB row over the CE row, rings overlapping by 0.9 um
+SEGMENTS = []                   # Metal4 pieces of the climbs: net, x0, y0, x1, y1
+PATHS = {}
+
+
+def rect(level, b):
+    layer = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}[level]
+    return [layer, round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)]
+
+
+def via_row(x0, x1, y, level=1):
+    """One row of vias at the minimum pitch along a strip."""
+    count = int((x1 - x0 - 0.31) / 0.41 + 1e-6) + 1
+    for i in range(count):
+        x = snap((x0 + x1) / 2 + (i - (count - 1) / 2) * 0.41)
+        box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def climb(channel, net, start, jog, x, top, width=0.5):
+    """Metal4 riser from the net's track to y = jog, a Metal3 jog over to x, and
+    Metal4 from there up to y = top."""
+    at = channel.riser(net, start, jog, width)
+    SEGMENTS.append((net, at - width / 2, channel.y(net), at + width / 2, jog + 0.145))
+    if abs(at - x) > 1e-6:
+        vias(at, jog, 3, 4)
+        vias(x, jog, 3, 4)
+        wire(3, at, jog, x, jog, 0.5)
+    box(METAL[4], x - width / 2, jog - 0.145, x + width / 2, top)
+    SEGMENTS.append((net, x - width / 2, jog - 0.145, x + width / 2, top))
+
+
+def check_climbs():
+    for i, (net, *a) in enumerate(SEGMENTS):
+        for other, *b in SEGMENTS[i + 1:]:
+            if net != other and a[0] < b[2] + 0.3 and b[0] < a[2] + 0.3 and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3:
+                raise ValueError(f"climbs of {net} and {other} meet near x = {a[0]:.2f}")
+
+
+def unit_column(ce, cb):
+    """Metal of one unit. Returns the x of its CB base stack, right of the column."""
+    left, right = ce["e"].left, ce["e"].right
+
+    # CE emitter up to TopMetal1
+    field(left, Y_CE - 0.785, right, Y_CE + 0.77, 2, 3)
+    field(left, Y_CE - 2.9, right, Y_CE + 0.77, 3, 6)
+
+    # CE base down to the bus; the via row sits 15 nm low so Metal2 clears the strap
+    b = ce["b"]
+    y = b.center().y - 0.015
+    via_row(b.left, b.right, y)
+    box(METAL[2], b.left, Y_BUS[0], b.right, y + 0.1)
+    field(left, Y_BUS[0], right, Y_BUS[1], 2, 5)
+
+    # CE collector to CB emitter
+    box(METAL[1], left, Y_CE + 1.02, right, Y_CE + 2.6)
+    field(left, Y_CE + 1.02, right, Y_CE + 2.6, 1, 2)
+    box(METAL[2], left, Y_CE + 1.02, right, Y_CB + 0.77)
+    field(left, Y_MID[0], right, Y_MID[1], 2, 3)
+
+    # CB collector, its strip extended outside the PCell for three more via rows
+    box(METAL[1], left, Y_CB + 1.02, right, Y_CB + 2.6)
+    field(left, Y_CB + 1.02, right, Y_CB + 2.6, 1, 2)
+    field(left, Y_CB + 1.02, right, Y_CB + 4.5, 2, 6)
+
+    # CB base out to the right and up between the columns
+    b = cb["b"]
+    x = right + (PITCH[4] - (right - left)) / 2
+    box(METAL[1], b.right - 0.1, b.bottom, x + 0.25, b.top)
+    vias(x, b.center().y, 1, 2)
+    box(METAL[2], x - 0.9, b.center().y - 0.145, x + 0.9, Y_BAR[1])
+    field(x - 0.9, Y_BAR[0], x + 0.9, Y_BAR[1], 2, 6)
+    return x
+
+
+def dummy_bar(x, y0, y1):
+    """Metal1 down the left side of a dummy, onto the row taps."""
+    box(METAL[1], x - 1.575, y0, x - 1.275, y1)
+
+
+def cascode(x0, halves, nx=4):
+    """CE and CB rows from x0: `halves` units, dummy, reference, dummy, `halves`
+    units. Returns the units, the reference's place and the metal it leaves."""
+    kinds = ["unit"] * halves + ["dummy", "ref", "dummy"] + ["unit"] * halves
+    x, places = x0, []
+    for kind in kinds:
+        places.append((kind, x))
+        x += PITCH[nx if kind == "unit" else 1]
+    ce, cb, gaps = [], [], []
+    for kind, x in places:
+        if kind == "unit":
+            ce.append(put(hbt(nx), x, Y_CE))
+            cb.append(put(hbt(nx), x, Y_CB))
+            gaps.append(unit_column(ce[-1], cb[-1]))
+        elif kind == "ref":
+            xr = x
+            ref = put(hbt(1), x, Y_CE)
+            put(dummy_hbt(), x, Y_CB)
+            dummy_bar(x, Y_CB - 1.26, Y_CB + 5.2)
+        else:
+            put(dummy_hbt(), x, Y_CE)
+            put(dummy_hbt(), x, Y_CB)
+            dummy_bar(x, Y_CE - 4.75, Y_CB + 5.2)
+    left = places[0][1] - 3.35
+    right = places[-1][1] + 3.35 + 1.85 * (nx - 1)
+    columns = [(u["e"].left, u["e"].right) for u in ce]
+
+    # row taps, on vss through the dummies
+    put(ptap(right - left), left, Y_CE - 5.13)
+    put(ptap(right - left), left, Y_CB + 4.78)
+
+    # reference: collector and base on Metal4 stacks, emitter on the left dummy's strap
+    vias(xr - 0.45, ref["c"].center().y, 1, 4)
+    vias(xr + 0.45, ref["b"].center().y - 0.015, 1, 4)
+    box(METAL[2], xr - 5.8 + 0.8, Y_CE - 0.4, xr - 0.8, Y_CE + 0.4)
+    vias(xr - 7.225, Y_CE - 4.74, 1, 4)
+
+    # base bus in each half, joined on Metal5 across the middle and fed there
+    first, last = columns[:halves], columns[halves:]
+    for part in (first, last):
+        for level in (2, 3, 4, 5):
+            box(METAL[level], part[0][0], Y_BUS[0], part[-1][1], Y_BUS[1])
+    box(METAL[5], first[-1][1], Y_BUS[0], last[0][0], Y_BUS[1])
+    box(METAL[5], xr - 4.0, Y_FEED[1] - 0.1, xr + 4.0, Y_BUS[0] + 0.1)
+
+    # CE collectors joined on Metal3, over the reference's collector pad
+    box(METAL[3], columns[0][0], Y_MID[0], columns[-1][1], Y_MID[1])
+
+    # ve strap over the CE row, collector bus over the CB row, CB base bar over that
+    ve = pya.DBox(columns[0][0], Y_CE - 2.9, columns[-1][1], Y_CE + 3.0)
+    out = pya.DBox(columns[0][0], Y_CB + 1.02, columns[-1][1], Y_CB + 10.0)
+    bar = pya.DBox(x0 - 5.0 - 0.82, Y_BAR[0], gaps[-1] + 0.9, Y_BAR[1])
+    for b in (ve, out, bar):
+        box(METAL[6], b.left, b.bottom, b.right, b.top)
+    return {"ce": ce, "cb": cb, "xr": xr, "left": left, "right": right, "ve": ve, "out": out, "bar": bar,
+            "cb_riser": x0 - 5.0}
+
+
+def cb_caps(stage, side, rows):
+    """One cap_cmim over each CB unit, staggered over `rows` rows, on TopMetal1
+    tabs from the base bar. Returns the caps."""
+    caps = []
+    for k, unit in enumerate(stage["cb"]):
+        x = unit["e"].center().x - side / 2
+        caps.append(put(cap(side), x, Y_CAP + (k % rows) * (side + cap_gap(side))))
+    for c in caps:
+        x = c["top"].center().x
+        box(METAL[6], x - 2.5, stage["bar"].bottom, x + 2.5, c["top"].bottom + 1.0)
+    return caps
+
+
+def bank(x, y, sizes):
+    """A row of four bypass caps under two rows of four damper caps, with the
+    damper rppd between them. Returns the bypass and damper caps."""
+    feed = cap_row(sizes["XCf"], 4, x, y)
     width = feed[-1]["bot"].right - feed[0]["bot"].left
-    below, above = wide_res(*rdp, feed[0]["bot"].left + (width - rdp[0]) / 2, feed[0]["bot"].top + 2.8)
+    rdp = sizes["XRdp"]
+    _, above = wide_res(*rdp, feed[0]["bot"].left + (width - rdp[0]) / 2, feed[0]["bot"].top + 2.8)
+    damper = sizes["XCdp"]
     damp = cap_row(damper, 4, x, above.top - 0.1 + 0.6)
     damp += cap_row(damper, 4, x, damp[0]["bot"].top - 0.6 + cap_gap(damper))
     join_plates(damp[:4], damp[4:])
@@ -748,206 +800,161 @@ def bank(x, bypass, damper, rdp, riser, climb=None):
     for a, b, c in zip(feed, damp[:4], damp[4:]):
         join_tops(a, b)
         join_tops(b, c)
-
-    # feed riser into the nearest bypass cap
-    y = feed[0]["bot"].bottom - 2.3
-    top = min((c["top"] for c in feed), key=lambda top: abs(top.center().x - riser))
-    x = min(max(riser, top.left + 1.5), top.right - 1.5)
-    if climb:
-        wire(4, riser, Y_HANDOVER - 0.5, climb, Y_HANDOVER - 0.5, 1.0)
-        riser = climb
-    box(METAL[4], riser - 0.5, Y_HANDOVER - 0.5, riser + 0.5, y)
-    wire(4, riser, y, x, y, 1.0)
-    vias(x, y, 4, 6)
-    box(METAL[6], x - 0.82, y - 0.82, x + 0.82, top.bottom + 1.0)
     return feed, damp
 
 
-def stage_driver(mirror, risers, middle):
-    nx = 4                                              # XQce1, XQce2, XQcb1, XQcb2
-    first = mirror["ref"]["box"].left + 0.9 - 3.35 - 1.85 * (nx - 1)
-    ce, cb, left, right, bar = cascode(nx, 2, first, -1, risers)
-    emitter_vias(ce)                                    # CE emitters to the ve1 strap
-    put(ptap(mirror["tap"]["box"].left + 0.03 - left), left, Y_CE - 5.13)
-    cb_taps(left, right, middle)
+def bank_pins(feed, vcc, vs):
+    plate = pya.DBox(feed[0]["bot"].left, feed[0]["bot"].bottom, feed[-1]["bot"].right, feed[0]["bot"].top)
+    label(5, plate.center().x, plate.bottom + 0.3, vs)
+    return plate
 
-    # cascode-base caps stacked over the CB row, left of the inter-stage cap
-    side = 23.5                                         # XCcb1, XCcb2
-    caps = [put(cap(side), X_CB1_CAPS - side, Y_CAPS), put(cap(side), X_CB1_CAPS - side, Y_CAPS + side + cap_gap(side))]
-    box(METAL[5], caps[0]["bot"].left, caps[0]["bot"].top - 0.1, caps[0]["bot"].right, caps[1]["bot"].bottom + 0.1)
-    box(METAL[6], caps[0]["top"].left, bar.bottom, bar.right, bar.top)
-    tabs(bar, caps[:1])
-    join_tops(*caps)
 
-    # feedback cap and DC block, their bottom plates on bias1
-    side = 20                                           # XCfb
-    cfb = put(cap(side), left - 5.75 - side, Y_CE - 2.0)
-    side = 23                                           # XCin
-    cin = put(cap(side), cfb["bot"].left - 0.6 - side, Y_CE - 2.0)
-    x = cfb["bot"].center().x
-    box(METAL[1], x - 0.3, Y_CE - 4.05, ce[-1]["b"].left + 0.5, Y_CE - 3.65)
-    vias(x, Y_CE - 3.85, 1, 5)
-    box(METAL[5], x - 0.31, Y_CE - 3.85, x + 0.31, cfb["bot"].bottom + 0.1)
+def spot(p):
+    """The 0.4 um square of a port label at p."""
+    return pya.DBox(snap(p.x) - 0.2, snap(p.y) - 0.2, snap(p.x) + 0.2, snap(p.y) + 0.2)
 
-    # shunt feedback below the caps, from the collector bus to the feedback cap
-    rsil = res("rsil", 2, 34, turn=True)                # XRfb
-    rfb = put(rsil, left - 1.0 - rsil.bbox().right, Y_HANDOVER - 3.0)
-    fbk = rfb["a"].center()
-    vias(fbk.x, fbk.y, 1, 6)
-    x = cfb["top"].left + 1.0
-    box(METAL[6], fbk.x - 0.82, fbk.y - 0.82, x + 0.82, fbk.y + 0.82)
-    box(METAL[6], x - 0.82, fbk.y - 0.82, x + 0.82, cfb["top"].bottom + 1.0)
-    out = rfb["b"].center()
-    vias(out.x, out.y, 1, 4)
-    wire(4, out.x, out.y, out.x + 0.9, out.y)
-    wire(4, out.x + 0.9, out.y, out.x + 0.9, Y_OUT)
-    vias(out.x + 0.9, Y_OUT, 4, 6)
-    box(METAL[6], out.x + 0.08, Y_CE + 5.2, middle - 0.75, Y_CE + 9.5)
 
-    feed, _ = bank(5.0, 58, 58, (46, 0.5), risers["vcc"])   # XCf1 to XCf4, XCdp1 to XCdp8, XRdp w and l
+def path_entry(name, sources, sinks):
+    PATHS[name] = {"sources": sources, "sinks": sinks}
+
+
+def stage_driver(sizes):
+    stage = cascode(X_DRV, 1)
+    xr = stage["xr"]
+
+    # DC block and feedback cap on the base feed strap, which joins the bus under the reference
+    side = sizes["XCin"]
+    cin = put(cap(side), X_CIN, Y_FEED[0] + 0.6)
+    side = sizes["XCfb"]
+    cfb = put(cap(side), cin["bot"].right + 1.2, Y_FEED[0] + 0.6)
+    box(METAL[5], cin["bot"].right - 0.1, Y_FEED[0], xr + 4.0, Y_FEED[1])
+
+    # shunt feedback over the feedback cap, from the collector bus
+    rsil = res("rsil", *sizes["XRfb"], turn=True)
+    frame = rsil.bbox()
+    rfb = put(rsil, stage["cb_riser"] - 3.0 - frame.right, Y_CB + 5.5 - frame.center().y)
+    out, fbk = sorted((rfb["a"], rfb["b"]), key=lambda p: -p.center().x)
+    for head in (out, fbk):
+        vias(head.center().x, head.center().y, 1, 6)
+    y = out.center().y
+    box(METAL[6], out.center().x - 0.82, y - 0.82, stage["out"].left + 1.0, y + 0.82)
+    x, y = cfb["top"].center().x, fbk.center().y
+    box(METAL[6], fbk.center().x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    box(METAL[6], x - 0.82, cfb["top"].top - 1.0, x + 0.82, y + 0.82)
+
+    # CB caps on the vb1 plane
+    caps = cb_caps(stage, sizes["XCcb"], 1)
+    plane = pya.DBox(caps[0]["bot"].left, caps[0]["bot"].bottom, caps[-1]["bot"].right, caps[-1]["bot"].top)
+    box(METAL[5], plane.left, plane.bottom, plane.right, plane.top)
 
     # PORTS
-    label(6, cin["top"].left + 1.0, cin["top"].center().y, "drv_in")
-    label(6, middle - 1.75, Y_OUT, "drv_out")
-    label(6, left + 1.0, Y_CE, "ve1")
-    label(5, caps[0]["bot"].left + 0.3, caps[0]["bot"].center().y, "vb1")
-    label(5, feed[0]["bot"].left + 0.3, feed[0]["bot"].center().y, "vs1")
-    return bar
+    label(6, cin["top"].center().x, cin["top"].center().y, "drv_in")
+    label(6, stage["out"].center().x, stage["out"].center().y, "drv_out")
+    label(6, xr, Y_CE, "ve1")
+    label(5, plane.center().x, plane.bottom + 0.3, "vb1")
+
+    path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, spot(pya.DPoint(xr, Y_CE)))])
+    path_entry("cb1_collector", [rect(1, u["c"]) for u in stage["cb"]],
+               [rect(6, spot(stage["out"].center()))])
+    path_entry("base1_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cin["bot"])])
+    return stage
 
 
-def stage_output(mirror, risers, middle, clear):
-    """`clear` is where the driver's cb1 wiring ends at the middle."""
-    nx = 4                                              # XQce1 to XQce10, XQcb1 to XQcb10
-    first = mirror["ref"]["box"].right - 0.9 + 3.35
-    ce, cb, left, right, bar = cascode(nx, 10, first, 1, risers)
-    emitter_vias(ce)                                    # CE emitters to the ve2 strap
-    tap = mirror["tap"]["box"].right - 0.03
-    put(ptap(right - tap), tap, Y_CE - 5.13)
-    cb_taps(left, right, middle)
+def stage_output(sizes):
+    stage = cascode(X_OUT, 5)
+    xr = stage["xr"]
 
-    # inter-stage series cap in the middle, on the bias riser at its lower right corner
-    side = 37                                           # XCis
-    cis = put(cap(side), X_CIS - side, Y_CAPS)
-    x = risers["bias"]
-    box(METAL[4], x - 0.25, Y_HANDOVER - 0.5, x + 0.25, Y_CAPS - 1.3)
-    wire(4, X_CIS - 1.0, Y_CAPS - 1.3, x, Y_CAPS - 1.3, 0.5)
-    vias(X_CIS - 1.0, Y_CAPS - 1.3, 4, 5)
-    box(METAL[5], X_CIS - 1.31, Y_CAPS - 1.3, X_CIS - 0.69, cis["bot"].bottom + 0.1)
-    top = cis["top"]
-    tab = max(top.left, clear + 1.7)
-    box(METAL[6], tab, Y_CB - 4.5, min(tab + 4.0, top.right), top.bottom + 1.0)
+    # inter-stage cap left of the array, its bottom plate on the base feed strap
+    side = sizes["XCis"]
+    cis = put(cap(side), X_OUT - 8.0 - 0.6 - side, Y_FEED[0] + 0.6)
+    box(METAL[5], cis["bot"].right - 0.1, Y_FEED[0], xr + 4.0, Y_FEED[1])
 
-    # cascode-base caps over their CB devices, every other one a row higher
-    side = 13                                           # XCcb1 to XCcb10
-    caps = []
-    for k, unit in enumerate(cb):
-        x = unit["e"].left + 0.925 + 0.925 * (nx - 1) - side / 2
-        caps.append(put(cap(side), x, Y_CAPS if k % 2 else Y_CAPS + side + cap_gap(side)))
-    assert caps[0]["bot"].left >= cis["bot"].right + 0.6, "the CB caps run into the inter-stage cap"
-    plates = [c["bot"] for c in caps]
-    box(METAL[5], min(p.left for p in plates), caps[1]["bot"].top - 0.1, max(p.right for p in plates), caps[0]["bot"].bottom + 0.1)
-    half = min(2.5, (caps[3]["top"].left - caps[1]["top"].right) / 2 - 1.7)     # straps between the lower caps
-    for k, c in enumerate(caps):
-        if k % 2:
-            tabs(bar, [c])
-        else:
-            x = c["top"].center().x
-            box(METAL[6], x - half, bar.bottom, x + half, c["top"].bottom + 1.0)
-    box(METAL[6], bar.left, bar.bottom, max(c["top"].right for c in caps[1::2]), bar.top)
-    edge = max(p.right for p in plates)
+    # output DC block at the end of the collector bus
+    side = sizes["XCob"]
+    cob = put(cap(side), stage["right"] + 3.0, Y_CB - 24.0)
+    box(METAL[6], stage["out"].right - 1.0, stage["out"].bottom, cob["top"].left + 1.0, stage["out"].top)
 
-    # output DC block on the collector bus, output node to the right edge
-    tank = max(edge + 4.4, right + 2.0)
-    cob = put(cap(36), tank, Y_CE - 2.0)                # XCob
-    box(METAL[6], right, Y_CE + 5.2, cob["top"].left + 1.0, Y_CE + 9.5)
-    box(METAL[5], cob["bot"].right - 0.5, Y_CE + 10.0, RIGHT - 0.5, Y_CE + 18.0)
+    # CB caps, trap and shunt cap on the vb2 plane
+    caps = cb_caps(stage, sizes["XCcb"], 2)
+    trap = put(cap(sizes["XCtr"]), stage["right"] + 6.0, Y_CAP)
+    shunt = put(cap(sizes["XCop"]), trap["bot"].right + 2.0, Y_CAP)
+    plane_top = max(c["bot"].top for c in caps)
 
-    # trap and harmonic damper over it, their returns on a vb2 spine beside the CB caps
-    trap = put(cap(11), tank, cob["bot"].top + 3.4)                     # XCtr
-    damper = put(cap(9), trap["bot"].right + 5.4, trap["bot"].bottom + 0.6)   # XCh
-    below, above = wide_res(40, 0.67, tank, trap["bot"].top + 3.6)      # XRh w and l
-    box(METAL[5], damper["bot"].left, damper["bot"].top - 0.1, damper["bot"].right, below.bottom + 0.1)
-    spine = pya.DBox(edge - 1.0, caps[-1]["bot"].bottom, tank - 1.4, above.top)
-    box(METAL[5], spine.left, spine.bottom, spine.right, spine.top)
-    for plate in (trap["bot"], above):
-        box(METAL[5], spine.right - 0.1, plate.bottom, plate.left + 0.1, plate.top)
-
-    # CB base reservoir over the CB caps, its damping rppd on the vb2 spine
-    _, above = wide_res(4, 0.5, spine.left + 2.0, spine.top + 2.8)            # XRcbr w and l
-    reservoir = cap_row(58, 3, caps[0]["bot"].left + 0.6, above.top - 0.1 + 0.6)  # XCcbr1 to XCcbr3
+    # local bypass and the CB base reservoir over the plane, then the harmonic damper
+    x = X_LOC
+    local = put(cap(sizes["XCloc"]), x, plane_top + 1.7)    # TopMetal1 clear of the CB caps' top plates
+    box(METAL[5], local["bot"].left, plane_top - 0.1, local["bot"].right, local["bot"].bottom + 0.1)
+    x = local["bot"].right + 0.6 + 0.6
+    _, above = wide_res(*sizes["XRcbr"], x + 5.0, plane_top + 2.8)
+    reservoir = cap_row(sizes["XCcbr"], 3, x, above.top - 0.1 + 0.6)
     for a, b in zip(reservoir, reservoir[1:]):
         join_tops(a, b)
-    for c in caps[::2]:
-        x = c["top"].center().x
-        join_tops(c, next(r for r in reservoir if r["top"].left < x < r["top"].right))
-
-    # shunt cap at the right edge, its bottom plate on a local tap
-    shunt = put(cap(8), RIGHT - 15.0, Y_CE + 26.0)      # XCop
-    x, y = shunt["bot"].center().x, shunt["bot"].bottom - 1.5
-    put(ptap(4.0), x - 2.0, y - 0.39)
-    vias(x, y, 1, 5)
-    box(METAL[5], x - 0.31, y, x + 0.31, shunt["bot"].bottom + 0.1)
-    box(METAL[6], shunt["top"].right - 1.0, shunt["top"].center().y - 2.0, RIGHT - 0.5, shunt["top"].center().y + 2.0)
-
-    feed, _ = bank(289.0, 58, 58, (46, 0.5), risers["vcc"], tank - 1.3)   # XCf1 to XCf4, XCdp1 to XCdp8, XRdp w and l
+    for c in caps[1::2]:
+        cx = c["top"].center().x
+        if any(r["top"].left + 3.0 < cx < r["top"].right - 3.0 for r in reservoir):
+            join_tops(c, next(r for r in reservoir if r["top"].left < cx < r["top"].right))
+    x = reservoir[-1]["bot"].right + 1.0
+    _, above = wide_res(*sizes["XRh"], x, plane_top + 2.8)
+    damper = put(cap(sizes["XCh"]), x + 15.0, above.top - 0.1 + 0.6)
+    plane = pya.DBox(caps[0]["bot"].left, Y_CAP - 0.6, x + sizes["XRh"][0], plane_top)
+    box(METAL[5], plane.left, plane.bottom, plane.right, plane.top)
 
     # PORTS
-    label(6, tab + 1.0, Y_CB - 3.5, "st2_in")
-    label(6, (right + cob["top"].left) / 2, Y_OUT, "out2")
-    label(6, right - 1.0, Y_CE, "ve2")
-    label(5, spine.center().x, trap["bot"].center().y, "vb2")
+    label(6, cis["top"].center().x, cis["top"].center().y, "st2_in")
+    label(6, stage["out"].center().x, stage["out"].center().y, "out2")
+    label(6, xr, Y_CE, "ve2")
+    label(5, xr, plane.bottom + 0.3, "vb2")
     label(6, trap["top"].center().x, trap["top"].center().y, "trap2")
     label(6, damper["top"].center().x, damper["top"].center().y, "htap")
-    label(5, RIGHT - 1.0, Y_CE + 14.0, "otap")
-    label(6, RIGHT - 1.0, shunt["top"].center().y, "rfout")
-    label(6, feed[-1]["top"].right - 1.0, feed[-1]["top"].center().y, "vcc2")
-    label(5, feed[-1]["bot"].right - 0.3, feed[-1]["bot"].center().y, "vs2")
+    label(5, cob["bot"].right - 0.3, cob["bot"].center().y, "otap")
+    label(6, shunt["top"].center().x, shunt["top"].center().y, "rfout")
+    label(6, local["top"].center().x, local["top"].bottom + 1.0, "vcc2")
+
+    path_entry("ce2_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, spot(pya.DPoint(xr, Y_CE)))])
+    path_entry("cb2_collector", [rect(1, u["c"]) for u in stage["cb"]],
+               [rect(6, spot(stage["out"].center()))])
+    path_entry("base2_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cis["bot"])])
+    return stage, local, reservoir, plane_top
 
 
 # FLOORPLAN
-# The bias strip runs along the bottom of the core, y = 0 to 71: a row of HBTs
-# and small devices over the channel, and MOS and long resistors under it. The
-# RF stages take the rest, up to y = 410: the driver over x = 3 to 280, the
-# output stage over x = 281 to 528. Their CE arrays meet in the middle, in the
-# row at Y_CE, each beside its mirror's reference, so that the inter-stage path
-# from the driver's collector to the output stage's series cap stays short. The
-# stages pick up the risers at Y_HANDOVER. Over the CB rows sit the CB caps,
-# the inter-stage cap between them, the output network right of the output
-# arrays, the output stage's CB base reservoir over its CB caps, and the supply
-# banks along the top. The driver's feedback resistor runs along x just below
-# its input and feedback caps.
+# The bias strip runs along the bottom of the core, y = 0 to 71, and the climbs
+# from its channel jog on Metal3 just above it. Over them lie the base feed
+# straps, the CE and CB rows of both stages (driver left, output right, the
+# inter-stage cap between them), the CB caps on their vb planes, the output
+# stage's local bypass and reservoir, and the two supply banks at the top.
 
 # the supplies shield the cascode bases from the enable edges
 SHARED = [("kick_b", 0.4), ("en_h", 0.4), ("dis_h", 0.4), ("vss", 1.2), ("vcc1", 1.0), ("vcc2", 1.0),
           ("cb1", 0.4), ("cb2", 0.4)]
 LOCAL_SLOTS = 14              # cascode stack 2 uses them all
 CHANNEL_Y = 41.5
-Y_CE = 86.0                   # CE arrays and the mirrors' references
-Y_HANDOVER = Y_CE - 8.0
-Y_CB = Y_CE + 16.0            # CB rows
-Y_MID = Y_CE + 4.4            # CE collectors to CB emitters
-Y_OUT = Y_CE + 7.35           # collector buses between the rows
-Y_BASE = Y_CB + 5.82          # cascode-base bars
-Y_CAPS = Y_CB + 8.2           # CB caps and the inter-stage cap
-Y_BANK = 225.4                # supply bypass and damper banks
-X_CIS = 290.0                 # right edge of the inter-stage cap, short of the output CB caps
-X_CB1_CAPS = 251.1            # right edge of the driver's CB caps, short of the inter-stage cap
 X = {"enable_buffer": 3.0, "stack1": 58.5, "bm1": 198.5, "bm2": 281.5, "stack2": 364.5}
+HELPERS = {"bm1": X["bm1"], "bm2": 295.35}          # start of each mirror's helper row
 RIGHT = 528.0
 RATIO_DRIVER = 8
 RATIO_OUTPUT = 40
 
-# reference HBT of each mirror: place, side of its dummy, Nx
-REF = {"bm1": ((X["bm1"] + 71.0, Y_CE), 1, 1),
-       "bm2": ((X["bm2"] + 9.5, Y_CE), -1, 1)}
+Y_JOG = 73.0                  # first Metal3 jog level, one a micron above it
+Y_CE = 104.0                  # CE rows
+Y_CB = Y_CE + ROW             # CB rows
+Y_FEED = (Y_CE - 19.6, Y_CE - 9.0)    # Metal5 base feed straps
+Y_BUS = (Y_CE - 7.5, Y_CE - 4.0)      # CE base buses
+Y_MID = (Y_CE + 1.6, Y_CE + 4.0)      # Metal3 strips joining the CE collectors
+Y_BAR = (Y_CB + 11.7, Y_CB + 14.7)    # CB base bars
+Y_CAP = Y_CB + 16.5           # CB caps
+X_CIN = 56.0                  # input DC block
+X_DRV = 111.5                 # first driver unit
+X_OUT = 200.35                # first output unit
+X_BANK1 = 4.0                 # driver bank
+X_LOC = 243.0                 # output local bypass; the reservoir and the output bank follow it
 
-# net, x, width of each riser
-STAGE_TAPS = [("bias1", REF["bm1"][0][0] - 4.8, 0.5), ("cb1", REF["bm1"][0][0] - 7.0, 0.5),
-              ("bias2", REF["bm2"][0][0] + 4.8, 0.5), ("cb2", REF["bm2"][0][0] + 7.0, 0.5),
-              ("vcc1", X["stack1"] + 60.0, 1.0), ("vss", X["stack1"] + 64.0, 1.0),
-              ("vcc2", X["stack2"] + 60.0, 1.0), ("vss", X["stack2"] + 64.0, 1.0)]
-
-
+SIZES = {
+    "driver": {"XCin": 23, "XCfb": 20, "XCcb": 23.5, "XRfb": (2, 34),
+               "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
+    "output": {"XCis": 37, "XCcb": 13, "XCcbr": 58, "XRcbr": (4, 0.5), "XCob": 36, "XCop": 8, "XCtr": 11,
+               "XCh": 9, "XRh": (40, 0.67), "XCloc": 58, "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
+}
 def strip_taps(channel, x0, x1):
     """Substrate ties along both edges of the channel, on vss every 40 um or so."""
     for y in (channel.top + 0.5, channel.slots[0][0] - channel.slots[0][1] / 2 - 1.3):
@@ -965,40 +972,63 @@ def main():
     edges = {"enable_buffer": enable_buffer(channel, X["enable_buffer"])}
     mirrors = {}
     for name, ratio, iref, bias in (("bm1", RATIO_DRIVER, "iref1", "bias1"), ("bm2", RATIO_OUTPUT, "iref2", "bias2")):
-        mirrors[name] = bias_mirror(channel, name, ratio, X[name], *REF[name], iref, bias)
+        mirrors[name] = bias_mirror(channel, name, ratio, X[name], HELPERS[name], iref, bias)
         edges[name] = mirrors[name]["right"]
     edges["stack1"], edges["stack2"] = cascode_bias(channel, X["stack1"], X["stack2"])
     order = sorted(X, key=X.get)
     for name, following in zip(order, order[1:] + [None]):
         assert edges[name] <= (X[following] if following else RIGHT), f"{name} runs into {following}"
-
     strip_taps(channel, X["enable_buffer"], RIGHT)
-    risers = {}
-    for net, x, width in STAGE_TAPS:
-        risers.setdefault(net, channel.riser(net, x, Y_HANDOVER, width))
 
-    # tap strip between the references, up to the CB rows
-    driver, output = mirrors["bm1"], mirrors["bm2"]
-    middle = (driver["dummy"]["box"].right + output["dummy"]["box"].left) / 2
-    start, end = driver["tap"]["box"].right - 0.03, output["tap"]["box"].left + 0.03
-    put(ptap(end - start), start, Y_CE - 5.13)
-    put(ptap(0.78, Y_CB + 5.11 - (Y_CE - 4.35)), middle - 0.39, Y_CE - 4.35)
-    box(METAL[1], middle - 0.25, Y_CE - 4.6, middle + 0.25, Y_CE - 4.0)
+    driver = stage_driver(SIZES["driver"])
+    output, local, reservoir, plane_top = stage_output(SIZES["output"])
 
-    bar = stage_driver(driver, {"bias": risers["bias1"], "cb": risers["cb1"], "vcc": risers["vcc1"]}, middle)
-    clear = max(bar.right, risers["cb1"] + 0.25)
-    stage_output(output, {"bias": risers["bias2"], "cb": risers["cb2"], "vcc": risers["vcc2"]}, middle, clear)
+    # banks: the driver's over its stage, the output's over the local bypass
+    feed1, _ = bank(X_BANK1, plane_top + 2.0, SIZES["driver"])
+    feed2, _ = bank(X_LOC, reservoir[0]["bot"].top + 1.2, SIZES["output"])
+    join_tops(local, feed2[0])
+    bank_pins(feed1, "vcc1", "vs1")
+    bank_pins(feed2, "vcc2", "vs2")
+    label(6, feed1[0]["top"].left + 1.0, feed1[0]["top"].center().y, "vcc1")
+
+    # climbs from the channel: net, start of the search, x and y of the end
+    xr1, xr2 = driver["xr"], output["xr"]
+    ends = [("vcc1", 1.5, 1.5, feed1[0]["top"].center().y),
+            ("cb1", 266.0, driver["cb_riser"], sum(Y_BAR) / 2),
+            ("bias1", 266.0, X_DRV + 3.0, Y_CE - 14.0),
+            ("vss", 121.0, xr1 - 7.225, Y_CE - 4.74),
+            (mirrors["bm1"]["refc"], 268.0, xr1 - 0.45, Y_CE + 1.13),
+            (mirrors["bm1"]["refb"], 270.0, xr1 + 0.45, Y_CE - 1.155),
+            ("cb2", 298.0, output["cb_riser"], sum(Y_BAR) / 2),
+            ("bias2", 295.8, X_OUT + 3.0, Y_CE - 14.0),
+            ("vss", 250.0, xr2 - 7.225, Y_CE - 4.74),
+            (mirrors["bm2"]["refc"], 290.0, xr2 - 0.45, Y_CE + 1.13),
+            (mirrors["bm2"]["refb"], 292.0, xr2 + 0.45, Y_CE - 1.155),
+            ("vcc2", 525.5, 525.5, feed2[-1]["top"].center().y)]
+    for k, (net, start, x, y) in enumerate(ends):
+        climb(channel, net, start, Y_JOG + k, x, y + 0.145)
+    check_climbs()
+    for net, x, top in (("cb1", driver["cb_riser"], 6), ("cb2", output["cb_riser"], 6)):
+        vias(x, sum(Y_BAR) / 2, 4, top)
+    for x in (X_DRV + 3.0, X_OUT + 3.0):
+        vias(x, Y_CE - 14.0, 4, 5)
+    for x, cap_top, side in ((1.5, feed1[0]["top"], 1), (525.5, feed2[-1]["top"], -1)):
+        y = cap_top.center().y
+        vias(x, y, 4, 6)
+        end = cap_top.left + 1.0 if side > 0 else cap_top.right - 1.0
+        box(METAL[6], x - 0.82 * side, y - 0.82, end, y + 0.82)
 
     # PORTS
-    for net in ("vss", "vcc1", "vcc2"):
-        channel.reach(net, 1.0)
-        label(3, 1.0, channel.y(net), net, height=0.8)
+    channel.reach("vss", 1.0)
+    label(3, 1.0, channel.y("vss"), "vss", height=0.8)
     for net in ("vddl", "en", "iref1", "iref2"):
         label(3, channel.span[net][0], channel.y(net), net)
 
     channel.draw()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     LY.write(OUT)
+    with open(OUT.replace(".gds", ".paths.json"), "w") as out:
+        json.dump({"paths": PATHS}, out, indent=1)
 
 
 if __name__ == "__main__":
