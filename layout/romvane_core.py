@@ -719,7 +719,7 @@ def cascode(x0, halves, nx=4):
     x, places = x0, []
     for kind in kinds:
         places.append((kind, x))
-        x += PITCH[nx if kind == "unit" else 1]
+        x += PITCH[nx] if kind == "unit" else PITCH[1] + 1.85 * (REF_NX - 1 if kind == "ref" else 0)
     ce, cb, gaps = [], [], []
     for kind, x in places:
         if kind == "unit":
@@ -728,7 +728,7 @@ def cascode(x0, halves, nx=4):
             gaps.append(unit_column(ce[-1], cb[-1]))
         elif kind == "ref":
             xr = x
-            ref = put(hbt(1), x, Y_CE)
+            ref = put(hbt(REF_NX), x, Y_CE)
             put(dummy_hbt(), x, Y_CB)
             dummy_bar(x, Y_CB - 1.26, Y_CB + 5.2)
         else:
@@ -932,6 +932,7 @@ CHANNEL_Y = 41.5
 X = {"enable_buffer": 3.0, "stack1": 58.5, "bm1": 198.5, "bm2": 281.5, "stack2": 364.5}
 HELPERS = {"bm1": X["bm1"], "bm2": 295.35}          # start of each mirror's helper row
 RIGHT = 528.0
+REF_NX = 1                    # xref of both mirrors
 RATIO_DRIVER = 8
 RATIO_OUTPUT = 40
 
