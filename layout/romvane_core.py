@@ -683,7 +683,9 @@ def unit_column(ce, cb):
     b = ce["b"]
     y = b.center().y - 0.015
     via_row(b.left, b.right, y)
-    box(METAL[2], b.left, Y_BUS[0], b.right, y + 0.1)
+    box(METAL[2], b.left, y - 0.1, b.right, y + 0.1)
+    for x in (left, right - 0.6):       # two narrow drops, to keep the base off the ve stack above
+        box(METAL[2], x, Y_BUS[0], x + 0.6, y)
     field(left, Y_BUS[0], right, Y_BUS[1], 2, 5)
 
     # CE collector to CB emitter
@@ -936,7 +938,7 @@ REF_NX = 1                    # xref of both mirrors
 RATIO_DRIVER = 8
 RATIO_OUTPUT = 40
 
-Y_JOG = 73.0                  # first Metal3 jog level, one a micron above it
+Y_JOG = 73.0                  # first Metal3 jog level, the next 2 um over it to keep the bias lines apart
 Y_CE = 104.0                  # CE rows
 Y_CB = Y_CE + ROW             # CB rows
 Y_FEED = (Y_CE - 19.6, Y_CE - 9.0)    # Metal5 base feed straps
@@ -995,19 +997,19 @@ def main():
     # climbs from the channel: net, start of the search, x and y of the end
     xr1, xr2 = driver["xr"], output["xr"]
     ends = [("vcc1", 1.5, 1.5, feed1[0]["top"].center().y),
-            ("cb1", 266.0, driver["cb_riser"], sum(Y_BAR) / 2),
+            ("cb1", driver["cb_riser"], driver["cb_riser"], sum(Y_BAR) / 2),
             ("bias1", 266.0, X_DRV + 3.0, Y_CE - 14.0),
             ("vss", 121.0, xr1 - 7.225, Y_CE - 4.74),
             (mirrors["bm1"]["refc"], 268.0, xr1 - 0.45, Y_CE + 1.13),
             (mirrors["bm1"]["refb"], 270.0, xr1 + 0.45, Y_CE - 1.155),
-            ("cb2", 298.0, output["cb_riser"], sum(Y_BAR) / 2),
+            ("cb2", output["cb_riser"], output["cb_riser"], sum(Y_BAR) / 2),
             ("bias2", 295.8, X_OUT + 3.0, Y_CE - 14.0),
             ("vss", 250.0, xr2 - 7.225, Y_CE - 4.74),
             (mirrors["bm2"]["refc"], 290.0, xr2 - 0.45, Y_CE + 1.13),
             (mirrors["bm2"]["refb"], 292.0, xr2 + 0.45, Y_CE - 1.155),
             ("vcc2", 525.5, 525.5, feed2[-1]["top"].center().y)]
     for k, (net, start, x, y) in enumerate(ends):
-        climb(channel, net, start, Y_JOG + k, x, y + 0.145)
+        climb(channel, net, start, Y_JOG + 2.0 * k, x, y + 0.145)
     check_climbs()
     for net, x, top in (("cb1", driver["cb_riser"], 6), ("cb2", output["cb_riser"], 6)):
         vias(x, sum(Y_BAR) / 2, 4, top)
