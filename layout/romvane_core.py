@@ -694,9 +694,13 @@ def unit_column(ce, cb):
     box(METAL[2], left, Y_CE + 1.02, right, Y_CB + 0.77)
     field(left, Y_MID[0], right, Y_MID[1], 2, 3)
 
-    # CB collector, its strip extended outside the PCell for three more via rows
-    box(METAL[1], left, Y_CB + 1.02, right, Y_CB + 2.6)
-    field(left, Y_CB + 1.02, right, Y_CB + 2.6, 1, 2)
+    # CB collector, its strip widened outside the PCell for a second Via1 row. A
+    # third row would leave two thirds of the current in Metal1 past the first.
+    strip = cb["c"]
+    box(METAL[1], left - 1.7, strip.bottom, right + 1.7, strip.top + 0.7)
+    box(METAL[2], left - 0.8, strip.bottom, right + 0.8, strip.top + 0.7)
+    for y in (strip.center().y, strip.center().y + 0.41):
+        via_row(left - 0.8, right + 0.8, y)
     field(left, Y_CB + 1.02, right, Y_CB + 4.5, 2, 6)
 
     # CB base out to the right and up between the columns
@@ -763,7 +767,7 @@ def cascode(x0, halves, nx=4):
     box(METAL[3], columns[0][0], Y_MID[0], columns[-1][1], Y_MID[1])
 
     # ve strap over the CE row, collector bus over the CB row, CB base bar over that
-    ve = pya.DBox(columns[0][0], Y_CE - 2.9, columns[-1][1], Y_CE + 3.0)
+    ve = pya.DBox(columns[0][0], Y_CE - 2.9, columns[-1][1], Y_CE + 5.5)
     out = pya.DBox(columns[0][0], Y_CB + 1.02, columns[-1][1], Y_CB + 10.0)
     bar = pya.DBox(x0 - 5.0 - 0.82, Y_BAR[0], gaps[-1] + 0.9, Y_BAR[1])
     for b in (ve, out, bar):
@@ -811,9 +815,12 @@ def bank_pins(feed, vcc, vs):
     return plate
 
 
-def spot(p):
-    """The 0.4 um square of a port label at p."""
-    return pya.DBox(snap(p.x) - 0.2, snap(p.y) - 0.2, snap(p.x) + 0.2, snap(p.y) + 0.2)
+def port(level, strap, net):
+    """Port across the whole height of a strap, 4 um long at its centre."""
+    c = strap.center()
+    label(level, c.x, c.y, net, width=4.0, height=strap.height() - 0.2)
+    x, y = snap(c.x), snap(c.y)
+    return pya.DBox(x - 2.0, y - strap.height() / 2 + 0.1, x + 2.0, y + strap.height() / 2 - 0.1)
 
 
 def path_entry(name, sources, sinks):
@@ -851,13 +858,13 @@ def stage_driver(sizes):
 
     # PORTS
     label(6, cin["top"].center().x, cin["top"].center().y, "drv_in")
-    label(6, stage["out"].center().x, stage["out"].center().y, "drv_out")
-    label(6, xr, Y_CE, "ve1")
+    out_pin = port(6, stage["out"], "drv_out")
+    ve_pin = port(6, stage["ve"], "ve1")
     label(5, plane.center().x, plane.bottom + 0.3, "vb1")
 
-    path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, spot(pya.DPoint(xr, Y_CE)))])
+    path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, ve_pin)])
     path_entry("cb1_collector", [rect(1, u["c"]) for u in stage["cb"]],
-               [rect(6, spot(stage["out"].center()))])
+               [rect(6, out_pin)])
     path_entry("base1_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cin["bot"])])
     return stage
 
@@ -903,8 +910,8 @@ def stage_output(sizes):
 
     # PORTS
     label(6, cis["top"].center().x, cis["top"].center().y, "st2_in")
-    label(6, stage["out"].center().x, stage["out"].center().y, "out2")
-    label(6, xr, Y_CE, "ve2")
+    out_pin = port(6, stage["out"], "out2")
+    ve_pin = port(6, stage["ve"], "ve2")
     label(5, xr, plane.bottom + 0.3, "vb2")
     label(6, trap["top"].center().x, trap["top"].center().y, "trap2")
     label(6, damper["top"].center().x, damper["top"].center().y, "htap")
@@ -912,9 +919,9 @@ def stage_output(sizes):
     label(6, shunt["top"].center().x, shunt["top"].center().y, "rfout")
     label(6, local["top"].center().x, local["top"].bottom + 1.0, "vcc2")
 
-    path_entry("ce2_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, spot(pya.DPoint(xr, Y_CE)))])
+    path_entry("ce2_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, ve_pin)])
     path_entry("cb2_collector", [rect(1, u["c"]) for u in stage["cb"]],
-               [rect(6, spot(stage["out"].center()))])
+               [rect(6, out_pin)])
     path_entry("base2_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cis["bot"])])
     return stage, local, reservoir, plane_top
 
