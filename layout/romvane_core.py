@@ -909,7 +909,7 @@ def stage_output(sizes):
     box(METAL[5], plane.left, plane.bottom, plane.right, plane.top)
 
     # PORTS
-    label(6, cis["top"].center().x, cis["top"].center().y, "st2_in")
+    label(6, cis["top"].left + 1.0, Y_CB + 5.5, "st2_in")          # the plate's edge facing drv_out
     out_pin = port(6, stage["out"], "out2")
     ve_pin = port(6, stage["ve"], "ve2")
     label(5, xr, plane.bottom + 0.3, "vb2")
