@@ -962,7 +962,7 @@ X_LOC = 243.0                 # output local bypass; the reservoir and the outpu
 SIZES = {
     "driver": {"XCin": 23, "XCfb": 20, "XCcb": 23.5, "XRfb": (2, 34),
                "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
-    "output": {"XCis": 37, "XCcb": 13, "XCcbr": 58, "XRcbr": (4, 0.5), "XCob": 36, "XCop": 8, "XCtr": 11,
+    "output": {"XCis": 37, "XCcb": 13, "XCcbr": 58, "XRcbr": (40, 0.67), "XCob": 36, "XCop": 8, "XCtr": 4.88,
                "XCh": 9, "XRh": (40, 0.67), "XCloc": 58, "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
 }
 def strip_taps(channel, x0, x1):
