@@ -9,7 +9,8 @@ Romvane pulse with the sequencer in Icarus raising EN and gating 0 dBm at 24 GHz
 * The sequencer runs in Icarus through d_cosim, on a 200 MHz clock. Reset is
 * held across the first rising edge, because a release before the first edge
 * never reaches Icarus. The first window opens 8 cycles after reset (the
-* sequencer's least off time), and the pulse follows its lead of 5 cycles.
+* sequencer's least off time), and the pulse follows its lead of 5 cycles
+* (25 ns) and lasts its width of 10 cycles (50 ns).
 * The bridges switch at the tt logic supply of 1.2 V, the one corner of this
 * bench's row.
 VCLK clk 0 PULSE(0 1.2 0.5n 50p 50p 2.45n 5n)
@@ -38,7 +39,8 @@ RLOAD rfout 0 50
 * TIME STEP
 * Until the pulse the amplifier is off or waking with no carrier, so the run
 * steps up to 50 ps. From 68 ns, 2.6 ns ahead of the pulse that the sequencer
-* sends at 70.6 ns, the corners of this idle source hold every step to 1 ps.
+* sends from 70.6 to 120.6 ns, the corners of this idle source hold every step
+* to 1 ps.
 * A pulse outside that span leaves its cycles too coarse for measure.pout,
 * which then refuses the record.
 VTICK tick 0 PULSE(0 1u 68n 1p 1p 0 2p)
@@ -53,9 +55,9 @@ set wr_vecnames
 * A stand-in that stops at once is built first, so a failed build of the RTL
 * ends the run instead of leaving ngspice waiting for a missing .vvp.
 shell iverilog -g2012 -DNOT_BUILT -s sequencer_cosim -o sequencer_cosim.vvp $ROOT/benches/sequencer/sequencer_cosim.sv
-shell iverilog -g2012 -s sequencer_cosim -Psequencer_cosim.PERIOD=40 -Psequencer_cosim.WIDTH=2 -Psequencer_cosim.LEAD=5 -Psequencer_cosim.TAIL=1 -o sequencer_cosim.vvp $ROOT/benches/sequencer/sequencer_cosim.sv $ROOT/rtl/sequencer.sv
+shell iverilog -g2012 -s sequencer_cosim -Psequencer_cosim.PERIOD=40 -Psequencer_cosim.WIDTH=10 -Psequencer_cosim.LEAD=5 -Psequencer_cosim.TAIL=1 -o sequencer_cosim.vvp $ROOT/benches/sequencer/sequencer_cosim.sv $ROOT/rtl/sequencer.sv
 save v(rfout) v(en) v(tx)
-tran 1p 82n 0 50p
+tran 1p 122n 0 50p
 meas tran en_rise when v(en)=0.6 rise=1
 meas tran tx_rise when v(tx)=0.6 rise=1
 meas tran tx_fall when v(tx)=0.6 fall=1

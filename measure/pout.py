@@ -5,6 +5,7 @@ import numpy as np
 
 from measure import cli, supply
 from measure.waveform import require_span, rising_crossing, window
+from measure.wake import crossings
 from measure.wrdata import MeasureError
 
 LOAD_OHM = 50.0
@@ -66,6 +67,35 @@ def window_trough(time, values, start, stop):
     return float(np.min(window(time, values, start, stop)[1]))
 
 
+def pulse_span(time, gate, name):
+    """First rising 50% crossing of the gate column and its next falling one, or the record's end."""
+    start = rising_crossing(time, gate, name)
+    times, rising = crossings(time, gate, name)
+    falls = times[(~rising) & (times > start)]
+    return start, (falls[0] if falls.size else time[-1])
+
+
+def droop_db(time, values, freq, start, stop, cycles):
+    """Power of the first cycles after start less the power of the last cycles before stop, in dB."""
+    if stop - start < 2 * cycles / freq:
+        raise MeasureError(
+            f"the pulse from {start * 1e9:.6g} ns to {stop * 1e9:.6g} ns holds fewer than twice {cycles} cycles"
+        )
+    first = fundamental_amplitude(time, values, freq, start, cycles)
+    last = fundamental_amplitude(time, values, freq, stop - cycles / freq, cycles)
+    if first <= 0 or last <= 0:
+        raise MeasureError("the carrier is absent from the first or the last cycles of the pulse")
+    return float(20 * np.log10(first / last))
+
+
+def named_vector(text):
+    """NAME:VECTOR, the figure's name and the column it reads."""
+    name, separator, column = text.partition(":")
+    if not separator or not name or not column:
+        raise ValueError(text)
+    return name, column
+
+
 def parser():
     result = argparse.ArgumentParser(
         prog="measure.pout",
@@ -93,6 +123,14 @@ def parser():
     result.add_argument("--pin", type=supply.pin_spec, action="append", metavar="NAME:VOLTAGE:[+-]CURRENT",
                         help="also print pdc_mw, the sum of mean(v*i) of these supply pins over the window, "
                         "with the pin syntax of measure.supply; repeat for every pin")
+    result.add_argument("--droop", action="store_true",
+                        help="also print droop_db, the power of the first --cycles cycles less that of the last "
+                        "--cycles cycles, of the pulse from the rising to the next falling 50%% crossing of the "
+                        "--start-after-edge column (to the record's end if it never falls), or of the whole "
+                        "record without that option")
+    result.add_argument("--swing", type=named_vector, action="append", default=[], metavar="NAME:VECTOR",
+                        help="also print the amplitude in V at --freq of VECTOR as NAME, over the same cycles "
+                        "as the output power; repeat for every vector")
     return result
 
 
@@ -100,6 +138,9 @@ def main(argv=None):
     args = parser().parse_args(argv)
     if args.delay != 0 and not args.start_after_edge:
         raise MeasureError("--delay needs --start-after-edge")
+    names = [args.name] + [name for name, _ in args.swing] + (["droop_db"] if args.droop else [])
+    if len(set(names)) != len(names):
+        raise MeasureError(f"figure names repeat: {', '.join(names)}")
     record = cli.load(args.file)
     time = record.scale("time")
     output = record.real(args.signal)
@@ -112,6 +153,16 @@ def main(argv=None):
     stop = start + args.cycles / args.freq
     amplitude = fundamental_amplitude(time, output, args.freq, start, args.cycles)
     figures = {args.name: float(dbm(power_watt(amplitude)))}
+
+    for name, column in args.swing:
+        figures[name] = float(fundamental_amplitude(time, record.real(column), args.freq, start, args.cycles))
+
+    if args.droop:
+        if args.start_after_edge:
+            first, last = pulse_span(time, record.real(args.start_after_edge), args.start_after_edge)
+        else:
+            first, last = time[0], time[-1]
+        figures["droop_db"] = droop_db(time, output, args.freq, first, last, args.cycles)
 
     if args.vce_prefix is not None:
         names = record.with_prefix(args.vce_prefix)

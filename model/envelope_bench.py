@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import cli
+from measure import cli, wake_envelope
 from measure.waveform import rising_crossing
 from measure.wrdata import MeasureError, read_wrdata
 from model import compression, envelope
@@ -155,8 +155,16 @@ def analyse(wake_record, ramp_record, ramp_time, falling):
     model = wake(wake_middle, enable)
     error_db = envelope.envelope_error_db(model[used], wake_out[used])
 
+    # The transistors' own envelope, with no model in it
+    wake_time = wake_record.scale("time")
+    transistor = wake_envelope.analyse(
+        wake_time, wake_record.real("v(rfout)"), wake_record.real("v(en)"), CARRIER, SETTLED_WINDOW, WAKE_HOLD
+    )
+
     figures = {
         "envelope_error_db": error_db,
+        "dip_db": transistor["dip_db"],
+        "settle_1db_ns": transistor["settle_1db_ns"],
         "gain_db": 20 * np.log10(rapp.gain),
         "psat_dbm": float(compression.amplitude_dbm(rapp.saturation)),
         "rapp_p": rapp.knee,

@@ -171,6 +171,101 @@ def test_vce_prefix_without_columns_fails(signoff, capsys):
     assert capsys.readouterr().out == ""
 
 
+# DROOP OVER A PULSE
+
+def burst_record(path, first, last, falls=True):
+    """A gate high from 1 to 7 ns (50% points) over a carrier whose amplitude goes linearly from first to
+    last. A gate that does not fall holds the carrier at a quarter of first from 7 ns on."""
+    time = jittered_time(int(8.5e-9 / PERIOD))
+    corners = [0, 0.95e-9, 1.05e-9, 6.95e-9, 7.05e-9, 8.5e-9]
+    gate = np.interp(time, corners, [0, 0, 1.2, 1.2, 0 if falls else 1.2, 0 if falls else 1.2])
+    amplitude = np.interp(time, [1e-9, 7e-9], [first, last]) * gate / 1.2
+    if not falls:
+        amplitude = np.where(time > 7e-9, first / 4, amplitude)
+    columns = {"v(rfout)": carrier(time) * amplitude, "v(tx)": gate}
+    return write_wrdata(path, "time", time, columns)
+
+
+@pytest.mark.parametrize("first, last", [(1.0, 0.5), (0.5, 1.0)])
+def test_droop_over_a_gated_pulse(signoff, measured, first, last):
+    burst_record(signoff / "cosim.dat", first, last)
+    figures = measured(pout.main, "cosim.dat", "--cycles", "24", "--start-after-edge", "v(tx)",
+                       "--delay", "2e-9", "--droop")
+    # The first and last nanosecond average a linear ramp over a sixth of the pulse
+    step = (last - first) / 6
+    expected = 20 * np.log10((first + step / 2) / (last - step / 2))
+    assert figures["droop_db"] == pytest.approx(expected, abs=0.03)
+    assert figures["pout_dbm"] == pytest.approx(expected_dbm(first + 2.5 * step), abs=0.05)
+
+
+def test_droop_without_a_gate_spans_the_record(signoff, measured):
+    time = jittered_time(100)
+    amplitude = np.interp(time, [0, time[-1]], [2.0, 1.0])
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time) * amplitude})
+    figures = measured(pout.main, "pout.dat", "--cycles", "10", "--droop")
+    assert figures["droop_db"] == pytest.approx(20 * np.log10(1.95 / 1.05), abs=0.03)
+
+
+def test_droop_runs_to_record_end_when_the_gate_stays_high(signoff, measured):
+    burst_record(signoff / "cosim.dat", 1.0, 1.0, falls=False)
+    figures = measured(pout.main, "cosim.dat", "--cycles", "24", "--start-after-edge", "v(tx)", "--droop")
+    # The first nanosecond starts halfway up the gate's 100 ps edge, which costs it 1.25%
+    assert figures["droop_db"] == pytest.approx(20 * np.log10(4 * 0.9875), abs=0.03)
+
+
+def test_droop_of_a_short_pulse_fails(signoff):
+    burst_record(signoff / "cosim.dat", 1.0, 1.0)
+    with pytest.raises(MeasureError, match="fewer than twice 100 cycles"):
+        pout.main(["cosim.dat", "--cycles", "100", "--start-after-edge", "v(tx)", "--droop"])
+
+
+# SWING OF OTHER VECTORS
+
+@pytest.mark.parametrize("swings", [(0.02, 0.3), (0.3, 0.02)])
+def test_swing_of_named_vectors(signoff, measured, swings):
+    # The swings grow 10x after 15 cycles, so only the default window, the last 50 cycles, reads them
+    time = jittered_time(70)
+    late = np.where(time < 15 * PERIOD, 0.1, 1.0)
+    columns = {
+        "v(rfout)": carrier(time),
+        "v(vcc2)": 2.0 + swings[0] * late * carrier(time, phase=1.0),
+        "v(vcc1)": 2.0 + swings[1] * late * carrier(time, phase=2.0) + 0.1 * carrier(time * 2),
+    }
+    write_wrdata(signoff / "pout.dat", "time", time, columns)
+    figures = measured(pout.main, "pout.dat", "--swing", "vcc2_swing_v:v(vcc2)", "--swing", "vcc1_swing_v:v(vcc1)")
+    assert figures["vcc2_swing_v"] == pytest.approx(swings[0], rel=0.01)
+    assert figures["vcc1_swing_v"] == pytest.approx(swings[1], rel=0.01)
+
+
+def test_swing_follows_the_window_after_the_edge(signoff, measured):
+    time = jittered_time(int(7e-9 / PERIOD))
+    enable = np.interp(time, [0, 2e-9, 3e-9], [0.2, 0.2, 1.4])
+    start = 2.5e-9 + 1e-9
+    burst = (time >= start) & (time <= start + 50 * PERIOD)
+    columns = {"v(rfout)": carrier(time), "v(en)": enable, "v(vcc2)": 2.0 + np.where(burst, 0.05, 0.5) * carrier(time)}
+    write_wrdata(signoff / "pulse.dat", "time", time, columns)
+    figures = measured(pout.main, "pulse.dat", "--start-after-edge", "v(en)", "--delay", "1e-9",
+                       "--swing", "vcc2_swing_v:v(vcc2)")
+    assert figures["vcc2_swing_v"] == pytest.approx(0.05, rel=0.01)
+
+
+@pytest.mark.parametrize("spec, message", [
+    ("vcc2_swing_v:v(vcc3)", "no column 'v\\(vcc3\\)'"),
+    ("pout_dbm:v(vcc2)", "figure names repeat"),
+])
+def test_swing_refuses_bad_vectors(signoff, capsys, spec, message):
+    time = jittered_time(60)
+    write_wrdata(signoff / "pout.dat", "time", time, {"v(rfout)": carrier(time), "v(vcc2)": 2.0 + 0 * time})
+    with pytest.raises(MeasureError, match=message):
+        pout.main(["pout.dat", "--swing", spec])
+    assert capsys.readouterr().out == ""
+
+
+def test_swing_without_a_name_is_refused(signoff):
+    with pytest.raises(SystemExit):
+        pout.main(["pout.dat", "--swing", "v(vcc2)"])
+
+
 # REAL NGSPICE FILE
 
 def test_real_record(cases, measured):

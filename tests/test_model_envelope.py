@@ -275,9 +275,16 @@ def test_bench_recovers_a_known_amplifier(corner, monkeypatch, capsys):
     assert cli.run(envelope_bench.main, "envelope_bench", []) == 0
     figures = figures_of(capsys.readouterr().out)
 
-    assert list(figures) == ["envelope_error_db", "gain_db", "psat_dbm", "rapp_p", "am_pm_deg",
-                             "tau1_ns", "tau2_ns", "wake_share"]
+    assert list(figures) == ["envelope_error_db", "dip_db", "settle_1db_ns", "gain_db", "psat_dbm", "rapp_p",
+                             "am_pm_deg", "tau1_ns", "tau2_ns", "wake_share"]
     assert figures["envelope_error_db"] < 0.1
+
+    # The transistors' envelope rises without a dip and reaches -1 dB after the delay and both time constants
+    elapsed = np.linspace(0, 20e-9, 200001)
+    rise = TRUE_WAKE(elapsed + 2.05e-9, 2.05e-9) / TRUE_WAKE.settled
+    assert figures["dip_db"] == pytest.approx(0.0, abs=0.02)
+    one_db = elapsed[np.argmax(rise >= 10 ** (-1 / 20))]
+    assert figures["settle_1db_ns"] == pytest.approx(one_db * 1e9, abs=0.05)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
     assert figures["psat_dbm"] == pytest.approx(amplitude_dbm(1.4), abs=0.05)
     assert figures["rapp_p"] == pytest.approx(1.2, rel=0.02)

@@ -2,7 +2,7 @@
 
 module sequencer_cosim #(
     parameter logic [15:0] PERIOD = 16'd40,
-    parameter logic [7:0]  WIDTH = 8'd10,
+    parameter logic [7:0]  WIDTH = 8'd10,     // 50 ns pulse in 200 MHz cycles
     parameter logic [3:0]  LEAD = 4'd5,
     parameter logic [3:0]  TAIL = 4'd2
 ) (
