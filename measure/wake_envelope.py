@@ -52,11 +52,16 @@ def relative_db(amplitude, settled):
         return 20 * np.log10(np.asarray(amplitude) / settled)
 
 
-def dip_db(amplitude, settled):
-    """Deepest fall of the envelope below the lower of its settled value and the highest value it
-    has reached so far. Past the first peak above settled this is the dip below settled; on a rise
-    without overshoot it is only the ripple."""
+def dip_db(amplitude, settled, band_db=BAND_DB):
+    """Deepest fall of the envelope, once it has first come within band_db of settled, below the
+    lower of the settled value and the highest value it has reached so far. Past a peak above
+    settled this is the dip below settled, and on a rise without overshoot it is only the ripple.
+    Ripple of the leakage before the stacks wake is not counted."""
     level = relative_db(amplitude, settled)
+    awake = np.flatnonzero(level >= -band_db)
+    if awake.size == 0:
+        raise MeasureError(f"the envelope never comes within {band_db:g} dB of its settled value")
+    level = level[awake[0]:]
     reference = np.minimum(np.maximum.accumulate(level), 0.0)
     return float(np.max(reference - level))
 
@@ -102,7 +107,8 @@ def parser():
         description="Output envelope under drive after EN rises: the per-cycle amplitude of the carrier "
         "(single-bin DFT over each whole cycle from the first rising 50% crossing of EN), its settled value "
         "(mean over the last cycles of the record), dip_db, the deepest fall below the lower of the settled "
-        "value and the highest value reached so far, and settle_1db_ns, the time from EN until the envelope "
+        "value and the highest value reached so far, counted once the envelope first comes within 1 dB of "
+        "settled, and settle_1db_ns, the time from EN until the envelope "
         "stays within 1 dB of settled.",
     )
     result.add_argument("file", help="wrdata file in $SIGNOFF_DIR with time, the output voltage and EN")

@@ -76,11 +76,23 @@ def test_deepest_of_two_dips(signoff, measured, first, second):
     assert figures["settle_1db_ns"] == pytest.approx(8.5 + 2 * (1 - 1 / abs(second)), abs=0.05)
 
 
-def test_dip_below_an_early_peak_that_stays_low(signoff, measured):
-    # A plateau at -6 dB with a fall to -9 dB counts 3 dB, not 9 dB
+def test_ripple_before_wake_is_no_dip(signoff, measured):
+    # The leakage falls 3 dB at -40 dB before the stacks wake
     time = jittered_time(24e-9)
-    record(signoff / "wake.dat", time, shaped(time, [0, 1, 3, 4, 4.5, 5.5, 8, 10, 30], [-30, -6, -6, -9, -9, -6, -6, 0, 0]))
-    assert measured(wake_envelope.main, "wake.dat")["dip_db"] == pytest.approx(3.0, abs=0.02)
+    record(signoff / "wake.dat", time, shaped(time, [0, 1, 2, 3, 4, 30], [-40, -40, -43, -43, 0, 0]))
+    assert measured(wake_envelope.main, "wake.dat")["dip_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_dip_below_a_peak_under_settled(signoff, measured):
+    # Up to -0.5 dB, down to -2.5 dB, then up to settled: 2 dB below the peak
+    time = jittered_time(24e-9)
+    record(signoff / "wake.dat", time, shaped(time, [0, 2, 3, 4, 4.5, 6, 30], [-30, -0.5, -0.5, -2.5, -2.5, 0, 0]))
+    assert measured(wake_envelope.main, "wake.dat")["dip_db"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_envelope_that_never_wakes_fails():
+    with pytest.raises(MeasureError, match="never comes within 1 dB"):
+        wake_envelope.dip_db(np.array([0.1, 0.2, 0.3, 0.2]), 1.0)
 
 
 def test_settled_value_from_the_end(signoff, measured):
