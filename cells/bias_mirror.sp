@@ -1,6 +1,6 @@
 .subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40
 .param rb={120000/ratio}
-.param rk={ratio > 20 ? rb/3 : rb/200}
+.param rk={ratio > 20 ? rb/3 : rb/150}
 
 * REFERENCE
 * Nx=1 at the density of one CE unit, so the mirror ratio is the CE unit count
@@ -16,7 +16,7 @@ xfol fc iref fe vss npn13G2 Nx=1
 xrfc vcc fc vss rppd w=2u l=2.04u
 * N x Rb = 120 k for both stages, rppd like Rb so the ratio holds over corners and temperature
 xrref fe refb vss rppd w=0.5u l={(ratio*rb-140)/507.8*1u}
-* Rb = 120 k / ratio: 3 k for the output stage, 20 k for the driver. Under drive the rectified base current
+* Rb = 120 k / ratio: 3 k for the output stage, 15 k for the driver. Under drive the rectified base current
 * drops across Rb and holds the stack current near its class-A value (at 40 k / ratio the tt output stack
 * rose from 27 to 44 mA at 0 dBm).
 * 2 um wide: under 6 fF of body capacitance on the RF node, and contact heads at 1 to 3.5 % of Rb
@@ -45,7 +45,7 @@ xkickr kickrc kick_b fe fe sg13_lv_pmos w={2*floor(40/ratio)*0.3u} l=0.13u ng={2
 * KICK BALLAST
 * Rb/3 in series with the output mirror's switches. Under drive a bare switch left the CE bases unballasted,
 * and when it opened the output base fell below its driven value and the output dipped 2.6 dB (fast_cold).
-* The driver keeps Rb/200, because its wake needs the full kick.
+* The driver keeps Rb/150 (100 ohm, the shortest rppd), because its wake needs the full kick.
 xrkb kickc bias vss rppd w=2u l={(rk-34.9)/129.24*1u}
 * N x rk, so the kick drops still cancel without drive
 xrkr kickrc refb vss rppd w=0.5u l={(ratio*rk-140)/507.8*1u}
