@@ -13,9 +13,9 @@
 .param l_e1=40p                                $ degeneration: with the shunt feedback, 50 ohm at the driver input
 .param loop_e1=5p                              $ 29 um emitter strap fed at one end
 .param loop_b1=3p                              $ CB bypass loop, split caps at each CB device
-.param r_ve1=0.5 r_drv_out=0.5                $ drawn emitter and collector paths (placeholders at the budget until measured)
+.param r_ve1=0.26 r_drv_out=0.31              $ drawn emitter and collector paths, from the paths bench
 .param loop_s1=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
-.param l_d=290p                                $ shunt arm of the conjugate match and the driver's feed
+.param l_d=180p                                $ shunt arm of the conjugate match and the driver's feed
 
 * INTER-STAGE LINE
 .param r_line=0.1 l_line=5p                    $ 10 um between the drv_out and st2_in pins
@@ -24,9 +24,9 @@
 .param l_e2=40p                                $ degeneration, 61 pH with the strap: trims the drive at the fast corners and holds K
 .param loop_e2=21p                             $ 126 um emitter strap fed at one end
 .param loop_b2=4p                              $ CB bypass loop, split caps at each CB device
-.param r_ve2=0.1 r_out2=0.2                   $ drawn emitter and collector paths (placeholders at the budget until measured)
+.param r_ve2=0.086 r_out2=0.094               $ drawn emitter and collector paths, from the paths bench
 .param loop_s2=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
-.param l_c=150p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
+.param l_c=120p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
 .param l_t=300p                                 $ second-harmonic trap, series resonant at 48 GHz with a small cap, so it carries little 24 GHz current
 .param l_h=20p                                 $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
 .param l_s=180p                                $ series arm of the load-line match: 24 ohm at the collector with the tank losses
