@@ -614,9 +614,9 @@ def join_tops(lower, upper):
         box(METAL[6], min(a.right, b.right) - 1.0, y - half, max(a.left, b.left) + 1.0, y + half)
 
 
-def wide_res(w, l, x, y):
-    """A wide rppd from (x, y) with each head brought out on Metal5 in a band 1.6 to
-    2.9 um beyond it. Returns the bands below and above."""
+def wide_res(w, l, x, y, top=5):
+    """A wide rppd from (x, y) with each head brought out on metal `top` (4 or 5)
+    in a band 1.6 to 2.9 um beyond it. Returns the bands below and above."""
     pins = put(rppd(w, l), x, y)
     low, high = pins["low"], pins["high"]
     for head in (low, high):
@@ -626,8 +626,8 @@ def wide_res(w, l, x, y):
             box(METAL[level], x + 0.05, head.center().y - 0.145, x + w - 0.05, head.center().y + 0.145)
     box(METAL[4], x, y - 2.9, x + w, low.center().y + 0.145)
     box(METAL[4], x, high.center().y - 0.145, x + w, y + l + 2.9)
-    field(x, y - 2.9, x + w, y - 1.6, 4, 5)
-    field(x, y + l + 1.6, x + w, y + l + 2.9, 4, 5)
+    field(x, y - 2.9, x + w, y - 1.6, 4, top)
+    field(x, y + l + 1.6, x + w, y + l + 2.9, 4, top)
     return pya.DBox(x, y - 2.9, x + w, y - 1.6), pya.DBox(x, y + l + 1.6, x + w, y + l + 2.9)
 
 
@@ -718,12 +718,15 @@ def dummy_bar(x, y0, y1):
     box(METAL[1], x - 1.575, y0, x - 1.275, y1)
 
 
-def cascode(x0, halves, nx=4):
+def cascode(x0, halves, nx=4, spread=0.0, split=0.0):
     """CE and CB rows from x0: `halves` units, dummy, reference, dummy, `halves`
-    units. Returns the units, the reference's place and the metal it leaves."""
+    units, with `spread` of room on each side of the dummies and the CB base bar
+    open for `split` around the reference. Returns the units, the reference's
+    place and the metal it leaves."""
     kinds = ["unit"] * halves + ["dummy", "ref", "dummy"] + ["unit"] * halves
     x, places = x0, []
-    for kind in kinds:
+    for i, kind in enumerate(kinds):
+        x += spread if i in (halves, halves + 3) else 0.0
         places.append((kind, x))
         x += PITCH[nx] if kind == "unit" else PITCH[1] + 1.85 * (REF_NX - 1 if kind == "ref" else 0)
     ce, cb, gaps = [], [], []
@@ -770,8 +773,17 @@ def cascode(x0, halves, nx=4):
     ve = pya.DBox(columns[0][0], Y_CE - 2.9, columns[-1][1], Y_CE + 5.5)
     out = pya.DBox(columns[0][0], Y_CB + 1.02, columns[-1][1], Y_CB + 10.0)
     bar = pya.DBox(x0 - 5.0 - 0.82, Y_BAR[0], gaps[-1] + 0.9, Y_BAR[1])
-    for b in (ve, out, bar):
+    for b in (ve, out):
         box(METAL[6], b.left, b.bottom, b.right, b.top)
+    if split:
+        # bar bridged on Metal4 under the opening
+        box(METAL[6], bar.left, bar.bottom, xr - split / 2, bar.top)
+        box(METAL[6], xr + split / 2, bar.bottom, bar.right, bar.top)
+        for x in (xr - split / 2 - 4.0, xr + split / 2):
+            field(x, bar.bottom, x + 4.0, bar.top, 4, 6)
+        box(METAL[4], xr - split / 2 - 4.0, bar.bottom, xr + split / 2 + 4.0, bar.top)
+    else:
+        box(METAL[6], bar.left, bar.bottom, bar.right, bar.top)
     return {"ce": ce, "cb": cb, "xr": xr, "left": left, "right": right, "ve": ve, "out": out, "bar": bar,
             "cb_riser": x0 - 5.0}
 
@@ -815,12 +827,22 @@ def bank_pins(feed, vcc, vs):
     return plate
 
 
-def port(level, strap, net):
-    """Port across the whole height of a strap, 4 um long at its centre."""
+def port(level, strap, net, at=None):
+    """Port across the whole height of a strap, 4 um long, at x = `at` or the centre."""
     c = strap.center()
-    label(level, c.x, c.y, net, width=4.0, height=strap.height() - 0.2)
-    x, y = snap(c.x), snap(c.y)
+    x, y = snap(c.x if at is None else at), snap(c.y)
+    label(level, x, y, net, width=4.0, height=strap.height() - 0.2)
     return pya.DBox(x - 2.0, y - strap.height() / 2 + 0.1, x + 2.0, y + strap.height() / 2 - 0.1)
+
+
+def unit_ports(level, strap, net, units):
+    """Ports on a strap over every other unit of each half, from the second, so
+    that no unit is more than a pitch from one; over each unit of a half of one."""
+    half = len(units) // 2
+    places = []
+    for part in (units[:half], units[half:]):
+        places += [unit["e"].center().x for unit in part[1 if len(part) > 1 else 0::2]]
+    return [port(level, strap, net, at) for at in places]
 
 
 def path_entry(name, sources, sinks):
@@ -859,10 +881,10 @@ def stage_driver(sizes):
     # PORTS
     label(6, cin["top"].center().x, cin["top"].center().y, "drv_in")
     out_pin = port(6, stage["out"], "drv_out")
-    ve_pin = port(6, stage["ve"], "ve1")
+    ve_pins = unit_ports(6, stage["ve"], "ve1", stage["ce"])
     label(5, plane.center().x, plane.bottom + 0.3, "vb1")
 
-    path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, ve_pin)])
+    path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, pin) for pin in ve_pins])
     path_entry("cb1_collector", [rect(1, u["c"]) for u in stage["cb"]],
                [rect(6, out_pin)])
     path_entry("base1_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cin["bot"])])
@@ -870,7 +892,7 @@ def stage_driver(sizes):
 
 
 def stage_output(sizes):
-    stage = cascode(X_OUT, 5)
+    stage = cascode(X_OUT, 5, spread=SPREAD_OUT, split=16.0)
     xr = stage["xr"]
 
     # inter-stage cap left of the array, its bottom plate on the base feed strap
@@ -878,48 +900,67 @@ def stage_output(sizes):
     cis = put(cap(side), X_OUT - 8.0 - 0.6 - side, Y_FEED[0] + 0.6)
     box(METAL[5], cis["bot"].right - 0.1, Y_FEED[0], xr + 4.0, Y_FEED[1])
 
-    # output DC block at the end of the collector bus
-    side = sizes["XCob"]
-    cob = put(cap(side), stage["right"] + 3.0, Y_CB - 24.0)
-    box(METAL[6], stage["out"].right - 1.0, stage["out"].bottom, cob["top"].left + 1.0, stage["out"].top)
-
-    # CB caps, trap and shunt cap on the vb2 plane
+    # CB caps; the middle of the cap rows holds the output network
     caps = cb_caps(stage, sizes["XCcb"], 2)
-    trap = put(cap(sizes["XCtr"]), stage["right"] + 6.0, Y_CAP)
-    shunt = put(cap(sizes["XCop"]), trap["bot"].right + 2.0, Y_CAP)
     plane_top = max(c["bot"].top for c in caps)
+    low = Y_CAP - 0.6
 
-    # local bypass and the CB base reservoir over the plane, then the harmonic damper
-    x = X_LOC
-    local = put(cap(sizes["XCloc"]), x, plane_top + 1.7)    # TopMetal1 clear of the CB caps' top plates
+    # trap and damper cap either side of the collector joint, DC block over them
+    trap = put(cap(sizes["XCtr"]), xr - 6.3 - sizes["XCtr"], Y_CAP + 0.8)
+    damper = put(cap(sizes["XCh"]), xr + 6.3, Y_CAP + 2.0)
+    cob = put(cap(sizes["XCob"]), xr - sizes["XCob"] / 2, damper["bot"].top + 1.2)
+    box(METAL[6], xr - 6.3, stage["out"].top - 1.0, xr + 6.3, trap["box"].bottom - 0.6)
+    box(METAL[6], xr - 4.0, stage["out"].top - 1.0, xr + 4.0, cob["top"].bottom + 1.0)
+    gap = cob["bot"].right + 0.7 - xr        # half width of the opening in the plane
+
+    # damper resistor under the DC block: hdamp down to the damper cap, vb2 out to the left
+    w, l = sizes["XRh"]
+    y = damper["bot"].top + 10.0
+    band_low, band_high = wide_res(w, l, xr - w / 2, y, top=4)
+    box(METAL[4], xr + 7.0, damper["bot"].bottom + 1.0, xr + 14.0, band_low.top)
+    field(xr + 7.0, damper["bot"].bottom + 1.0, xr + 14.0, damper["bot"].top - 1.0, 4, 5)
+    box(METAL[4], xr - gap - 8.0, band_high.bottom, band_high.left, band_high.top)
+    field(xr - gap - 8.0, band_high.bottom, xr - gap - 0.5, band_high.top, 4, 5)
+
+    # local bypass right of the DC block, the CB base reservoir after it
+    local = put(cap(sizes["XCloc"]), cob["bot"].right + 1.2, plane_top + 1.7)   # TopMetal1 clear of the CB caps
     box(METAL[5], local["bot"].left, plane_top - 0.1, local["bot"].right, local["bot"].bottom + 0.1)
     x = local["bot"].right + 0.6 + 0.6
     _, above = wide_res(*sizes["XRcbr"], x + 5.0, plane_top + 2.8)
     reservoir = cap_row(sizes["XCcbr"], 3, x, above.top - 0.1 + 0.6)
     for a, b in zip(reservoir, reservoir[1:]):
         join_tops(a, b)
-    for c in caps[1::2]:
-        cx = c["top"].center().x
-        if any(r["top"].left + 3.0 < cx < r["top"].right - 3.0 for r in reservoir):
-            join_tops(c, next(r for r in reservoir if r["top"].left < cx < r["top"].right))
-    x = reservoir[-1]["bot"].right + 1.0
-    _, above = wide_res(*sizes["XRh"], x, plane_top + 2.8)
-    damper = put(cap(sizes["XCh"]), x + 15.0, above.top - 0.1 + 0.6)
-    plane = pya.DBox(caps[0]["bot"].left, Y_CAP - 0.6, x + sizes["XRh"][0], plane_top)
-    box(METAL[5], plane.left, plane.bottom, plane.right, plane.top)
+
+    # reservoir fed from the end of the CB base bar
+    riser = pya.DBox(x + 1.0, stage["bar"].bottom, x + 7.0, reservoir[0]["top"].bottom + 1.0)
+    box(METAL[6], stage["bar"].right - 1.0, stage["bar"].bottom, riser.right, stage["bar"].top)
+    box(METAL[6], riser.left, riser.bottom, riser.right, riser.top)
+
+    # shunt cap of the match on the plane past the riser
+    shunt = put(cap(sizes["XCop"]), riser.right + 2.3, Y_CAP + 0.8)
+
+    # vb2 plane around the DC block and the damper cap
+    right = x + 5.0 + sizes["XRcbr"][0]
+    for x0, y0, x1, y1 in ((caps[0]["bot"].left, low, xr - gap, plane_top),
+                           (xr + gap, low, right, plane_top),
+                           (xr - gap, low, xr + gap, Y_CAP + 0.8),
+                           (xr - gap, low, trap["bot"].right, cob["bot"].bottom - 0.6),
+                           (damper["bot"].right + 0.6, low, xr + gap, cob["bot"].bottom - 0.6)):
+        box(METAL[5], x0, y0, x1, y1)
 
     # PORTS
     label(6, cis["top"].left + 1.0, Y_CB + 5.5, "st2_in")          # the plate's edge facing drv_out
-    out_pin = port(6, stage["out"], "out2")
-    ve_pin = port(6, stage["ve"], "ve2")
-    label(5, xr, plane.bottom + 0.3, "vb2")
+    out_pin = pya.DBox(xr - 6.0, Y_BAR[1] + 0.2, xr + 6.0, trap["box"].bottom - 0.7)
+    label(6, xr, out_pin.center().y, "out2", width=4.0, height=out_pin.height())
+    ve_pins = unit_ports(6, stage["ve"], "ve2", stage["ce"])
+    label(5, xr, low + 0.3, "vb2")
     label(6, trap["top"].center().x, trap["top"].center().y, "trap2")
-    label(6, damper["top"].center().x, damper["top"].center().y, "htap")
-    label(5, cob["bot"].right - 0.3, cob["bot"].center().y, "otap")
+    label(6, damper["top"].left + 1.2, damper["top"].bottom + 1.2, "htap")
+    label(5, xr - 4.5, cob["bot"].bottom + 0.3, "otap")
     label(6, shunt["top"].center().x, shunt["top"].center().y, "rfout")
-    label(6, local["top"].center().x, local["top"].bottom + 1.0, "vcc2")
+    label(6, local["top"].left + 1.2, local["top"].bottom + 1.2, "vcc2")
 
-    path_entry("ce2_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, ve_pin)])
+    path_entry("ce2_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, pin) for pin in ve_pins])
     path_entry("cb2_collector", [rect(1, u["c"]) for u in stage["cb"]],
                [rect(6, out_pin)])
     path_entry("base2_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cis["bot"])])
@@ -957,7 +998,7 @@ X_CIN = 56.0                  # input DC block
 X_DRV = 111.5                 # first driver unit
 X_OUT = 200.35                # first output unit
 X_BANK1 = 4.0                 # driver bank
-X_LOC = 243.0                 # output local bypass; the reservoir and the output bank follow it
+SPREAD_OUT = 12.0             # room each side of the output reference for the output network
 
 SIZES = {
     "driver": {"XCin": 23, "XCfb": 20, "XCcb": 23.5, "XRfb": (2, 34),
@@ -995,7 +1036,8 @@ def main():
 
     # banks: the driver's over its stage, the output's over the local bypass
     feed1, _ = bank(X_BANK1, plane_top + 2.0, SIZES["driver"])
-    feed2, _ = bank(X_LOC, reservoir[0]["bot"].top + 1.2, SIZES["output"])
+    feed2, _ = bank(local["bot"].left + 0.6, reservoir[0]["bot"].top + 1.2, SIZES["output"])
+    x_vcc2 = feed2[-1]["bot"].right + 2.0
     join_tops(local, feed2[0])
     bank_pins(feed1, "vcc1", "vs1")
     bank_pins(feed2, "vcc2", "vs2")
@@ -1014,7 +1056,7 @@ def main():
             ("vss", 250.0, xr2 - 7.225, Y_CE - 4.74),
             (mirrors["bm2"]["refc"], 290.0, xr2 - 0.45, Y_CE + 1.13),
             (mirrors["bm2"]["refb"], 292.0, xr2 + 0.45, Y_CE - 1.155),
-            ("vcc2", 525.5, 525.5, feed2[-1]["top"].center().y)]
+            ("vcc2", 525.5, x_vcc2, feed2[-1]["top"].center().y)]
     for k, (net, start, x, y) in enumerate(ends):
         climb(channel, net, start, Y_JOG + 2.0 * k, x, y + 0.145)
     check_climbs()
@@ -1022,7 +1064,7 @@ def main():
         vias(x, sum(Y_BAR) / 2, 4, top)
     for x in (X_DRV + 3.0, X_OUT + 3.0):
         vias(x, Y_CE - 14.0, 4, 5)
-    for x, cap_top, side in ((1.5, feed1[0]["top"], 1), (525.5, feed2[-1]["top"], -1)):
+    for x, cap_top, side in ((1.5, feed1[0]["top"], 1), (x_vcc2, feed2[-1]["top"], -1)):
         y = cap_top.center().y
         vias(x, y, 4, 6)
         end = cap_top.left + 1.0 if side > 0 else cap_top.right - 1.0
