@@ -882,7 +882,9 @@ def stage_driver(sizes):
     label(6, cin["top"].center().x, cin["top"].center().y, "drv_in")
     out_pin = port(6, stage["out"], "drv_out")
     ve_pins = unit_ports(6, stage["ve"], "ve1", stage["ce"])
-    label(5, plane.center().x, plane.bottom + 0.3, "vb1")
+    for c in caps:
+        label(5, c["bot"].center().x, plane.bottom + 0.3, "vb1")
+    label(5, plane.center().x, plane.center().y, "vb1")
 
     path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, pin) for pin in ve_pins])
     path_entry("cb1_collector", [rect(1, u["c"]) for u in stage["cb"]],
@@ -953,7 +955,12 @@ def stage_output(sizes):
     out_pin = pya.DBox(xr - 6.0, Y_BAR[1] + 0.2, xr + 6.0, trap["box"].bottom - 0.7)
     label(6, xr, out_pin.center().y, "out2", width=4.0, height=out_pin.height())
     ve_pins = unit_ports(6, stage["ve"], "ve2", stage["ce"])
-    label(5, xr, low + 0.3, "vb2")
+    for c in caps:
+        label(5, c["bot"].center().x, Y_CAP + sizes["XCcb"] + cap_gap(sizes["XCcb"]) / 2, "vb2")   # between the cap rows
+    for c in (trap, shunt):
+        label(5, c["bot"].center().x, low + 0.3, "vb2")
+    label(5, xr - gap - 4.0, band_high.center().y, "vb2")
+    label(5, local["bot"].left + 1.2, local["bot"].bottom + 0.3, "vb2")
     label(6, trap["top"].center().x, trap["top"].center().y, "trap2")
     label(6, damper["top"].left + 1.2, damper["top"].bottom + 1.2, "htap")
     label(5, xr - 4.5, cob["bot"].bottom + 0.3, "otap")
