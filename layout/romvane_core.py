@@ -821,10 +821,13 @@ def bank(x, y, sizes):
     return feed, damp
 
 
-def bank_pins(feed, vcc, vs):
-    plate = pya.DBox(feed[0]["bot"].left, feed[0]["bot"].bottom, feed[-1]["bot"].right, feed[0]["bot"].top)
-    label(5, plate.center().x, plate.bottom + 0.3, vs)
-    return plate
+def bank_pins(feed, vcc, vs, x):
+    """Supply and return pins side by side on the bypass cap nearest x, at its
+    bottom edge, as close to x as the plates allow."""
+    near = min(feed, key=lambda c: abs(c["bot"].center().x - x))
+    bottom, top = near["bot"], near["top"]
+    label(5, min(max(x, bottom.left + 1.2), bottom.right - 1.2), bottom.bottom + 0.3, vs)
+    label(6, min(max(x, top.left + 1.2), top.right - 1.2), top.bottom + 1.2, vcc)
 
 
 def port(level, strap, net, at=None):
@@ -1046,9 +1049,8 @@ def main():
     feed2, _ = bank(local["bot"].left + 0.6, reservoir[0]["bot"].top + 1.2, SIZES["output"])
     x_vcc2 = feed2[-1]["bot"].right + 2.0
     join_tops(local, feed2[0])
-    bank_pins(feed1, "vcc1", "vs1")
-    bank_pins(feed2, "vcc2", "vs2")
-    label(6, feed1[0]["top"].left + 1.0, feed1[0]["top"].center().y, "vcc1")
+    bank_pins(feed1, "vcc1", "vs1", driver["xr"])
+    bank_pins(feed2, "vcc2", "vs2", output["xr"])
 
     # climbs from the channel: net, start of the search, x and y of the end
     xr1, xr2 = driver["xr"], output["xr"]
