@@ -706,10 +706,10 @@ def unit_column(ce, cb):
     # CB base out to the right and up between the columns
     b = cb["b"]
     x = right + (PITCH[4] - (right - left)) / 2
-    box(METAL[1], b.right - 0.1, b.bottom, x + 0.25, b.top)
-    vias(x, b.center().y, 1, 2)
-    box(METAL[2], x - 0.9, b.center().y - 0.145, x + 0.9, Y_BAR[1])
-    field(x - 0.9, Y_BAR[0], x + 0.9, Y_BAR[1], 2, 6)
+    box(METAL[1], b.left, b.bottom - 0.6, x + 0.25, b.top)        # the PCell's strip is 0.24 um
+    field(x - 0.9, b.bottom - 0.3, x + 0.9, Y_CB + 0.84, 1, 2)    # stops 0.18 under the widened collector strip
+    field(x - 0.9, b.bottom - 0.3, x + 0.9, Y_BAR[1], 2, 5)
+    field(x - 1.8, Y_BAR[0], x + 1.8, Y_BAR[1], 5, 6)
     return x
 
 
