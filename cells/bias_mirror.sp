@@ -1,6 +1,6 @@
-.subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40
+.subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40 kick_share=3
 .param rb={120000/ratio}
-.param rk={ratio > 20 ? rb/3 : rb/150}
+.param rk={rb/kick_share}
 
 * REFERENCE
 * Nx=1 at the density of one CE unit, so the mirror ratio is the CE unit count
@@ -45,7 +45,7 @@ xkickr kickrc kick_b fe fe sg13_lv_pmos w={2*floor(40/ratio)*0.3u} l=0.13u ng={2
 * KICK BALLAST
 * Rb/3 in series with the output mirror's switches. Under drive a bare switch left the CE bases unballasted,
 * and when it opened the output base fell below its driven value and the output dipped 2.6 dB (fast_cold).
-* The driver keeps Rb/150 (100 ohm, the shortest rppd), because its wake needs the full kick.
+* The driver keeps Rb/150 (kick_share=150, 100 ohm, the shortest rppd), because its wake needs the full kick.
 xrkb kickc bias vss rppd w=2u l={(rk-34.9)/129.24*1u}
 * N x rk, so the kick drops still cancel without drive
 xrkr kickrc refb vss rppd w=0.5u l={(ratio*rk-140)/507.8*1u}

@@ -11,21 +11,21 @@
 
 * DRIVER
 .param l_e1=40p                                $ degeneration: with the shunt feedback, 50 ohm at the driver input
-.param loop_e1=5p                              $ 29 um emitter strap fed at one end
-.param loop_b1=3p                              $ CB bypass loop, split caps at each CB device
+.param loop_e1=2p                              $ a ve1 pin over each unit, so only the via stack to the strap
+.param loop_b1=6p                              $ 12 um of vb1 plane from the farthest CB cap to its pin
 .param r_ve1=0.26 r_drv_out=0.31              $ drawn emitter and collector paths, from the paths bench
-.param loop_s1=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
+.param loop_s1=5p                              $ vcc1 and vs1 pins side by side at the bank's nearest cap, about 10 um with its plates
 .param l_d=180p                                $ shunt arm of the conjugate match and the driver's feed
 
 * INTER-STAGE LINE
-.param r_line=0.1 l_line=5p                    $ 10 um between the drv_out and st2_in pins
+.param r_line=0.1 l_line=14p                   $ 27 um between the drv_out and st2_in pins
 
 * OUTPUT
 .param l_e2=40p                                $ degeneration, 61 pH with the strap: trims the drive at the fast corners and holds K
-.param loop_e2=21p                             $ 126 um emitter strap fed at one end
-.param loop_b2=4p                              $ CB bypass loop, split caps at each CB device
+.param loop_e2=6p                              $ ve2 pins over every other unit, 11 um of strap to the farthest
+.param loop_b2=4p                              $ 7 um of vb2 plane from the farthest CB cap to its pin
 .param r_ve2=0.086 r_out2=0.094               $ drawn emitter and collector paths, from the paths bench
-.param loop_s2=20p                             $ bank return: RF flows in the caps nearest the pin, about 40 um
+.param loop_s2=5p                              $ vcc2 and vs2 pins side by side at the bank's nearest cap, about 10 um with its plates
 .param l_c=120p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
 .param l_t=300p                                 $ second-harmonic trap, series resonant at 48 GHz with a small cap, so it carries little 24 GHz current
 .param l_h=20p                                 $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
