@@ -59,9 +59,10 @@ XCh htap hdamp cap_cmim w=9u l=9u                    $ 123 fF with the 20 pH tap
 XRh hdamp byp_gnd vss rppd w=40u l=0.67u              $ 6 ohm: damps the trap coil against the collector capacitance above 60 GHz
 
 * LOCAL BYPASS
-* 5 pF at the collector coil's cold end on the CB caps' short return: 1.3 ohm at 24 GHz, so the coil's
-* current closes here and not through the bank's longer loop
-XCloc feed byp_gnd cap_cmim w=58u l=58u
+* 5 pF at the collector coil's cold end, 1.3 ohm at 24 GHz, returned with the bank. On the CB caps' return
+* it resonated in parallel with the bank near 24 GHz and the output at slow_hot fell from 8.4 to 5.7 dBm
+* on the schematic.
+XCloc feed sup_gnd cap_cmim w=58u l=58u
 
 * SUPPLY BYPASS
 XCf1 feed sup_gnd cap_cmim w=58u l=58u               $ 4 x 5 pF holds the feed at RF ground behind the bench's 0.5 nH

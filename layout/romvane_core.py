@@ -933,7 +933,6 @@ def stage_output(sizes):
 
     # local bypass right of the DC block, the CB base reservoir after it
     local = put(cap(sizes["XCloc"]), cob["bot"].right + 1.2, plane_top + 1.7)   # TopMetal1 clear of the CB caps
-    box(METAL[5], local["bot"].left, plane_top - 0.1, local["bot"].right, local["bot"].bottom + 0.1)
     x = local["bot"].right + 0.6 + 0.6
     _, above = wide_res(*sizes["XRcbr"], x + 5.0, plane_top + 2.8)
     reservoir = cap_row(sizes["XCcbr"], 3, x, above.top - 0.1 + 0.6)
@@ -967,7 +966,6 @@ def stage_output(sizes):
     for c in (trap, shunt):
         label(5, c["bot"].center().x, low + 0.3, "vb2")
     label(5, xr - gap - 4.0, band_high.center().y, "vb2")
-    label(5, local["bot"].left + 1.2, local["bot"].bottom + 0.3, "vb2")
     label(6, trap["top"].center().x, trap["top"].center().y, "trap2")
     label(6, damper["top"].left + 1.2, damper["top"].bottom + 1.2, "htap")
     label(5, xr - 4.5, cob["bot"].bottom + 0.3, "otap")
@@ -1054,6 +1052,10 @@ def main():
     feed2, _ = bank(local["bot"].left + 0.6, reservoir[0]["bot"].top + 1.2, SIZES["output"])
     x_vcc2 = feed2[-1]["bot"].right + 2.0
     join_tops(local, feed2[0])
+
+    # The local bypass returns with the bank on vs2: on different returns the two
+    # would resonate in parallel near 24 GHz.
+    box(METAL[5], local["bot"].left, local["bot"].top - 0.1, local["bot"].right, feed2[0]["bot"].bottom + 0.1)
     bank_pins(feed1, "vcc1", "vs1", driver["xr"])
     bank_pins(feed2, "vcc2", "vs2", output["xr"])
 
