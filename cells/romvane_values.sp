@@ -26,7 +26,7 @@
 .param loop_b2=4p                              $ 7 um of vb2 plane from the farthest CB cap to its pin
 .param r_ve2=0.05 r_out2=0.12                  $ drawn emitter and collector paths, from the paths bench
 .param loop_s2=5p                              $ vcc2 and vs2 pins side by side at the bank's nearest cap, about 10 um with its plates
-.param l_c=120p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
+.param l_c=80p                                 $ resonates the collector, trap, damper and drawn wiring against the local bypass, and feeds the stack
 .param l_t=300p                                 $ second-harmonic trap, series resonant at 48 GHz with a small cap, so it carries little 24 GHz current
 .param l_h=20p                                 $ harmonic damper tap: with 123 fF and 6 ohm, series resonant near 100 GHz
 .param l_s=180p                                $ series arm of the load-line match: 24 ohm at the collector with the tank losses
