@@ -957,7 +957,7 @@ def stage_output(sizes):
         box(METAL[5], x0, y0, x1, y1)
 
     # PORTS
-    label(6, cis["top"].left + 1.0, Y_CB + 5.5, "st2_in")          # the plate's edge facing drv_out
+    label(6, cis["top"].left + 1.0, min(Y_CB + 5.5, cis["top"].top - 1.0), "st2_in")   # the plate's edge facing drv_out
     out_pin = pya.DBox(xr - 6.0, Y_BAR[1] + 0.2, xr + 6.0, trap["box"].bottom - 0.7)
     label(6, xr, out_pin.center().y, "out2", width=4.0, height=out_pin.height())
     ve_pins = unit_ports(6, stage["ve"], "ve2", stage["ce"])
