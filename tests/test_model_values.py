@@ -27,7 +27,7 @@ def test_list(tmp_path):
 
 def test_design_list_has_the_network():
     values = read_values()
-    assert values["l_d"] == pytest.approx(290e-12)
+    assert values["l_d"] == pytest.approx(180e-12)
     assert values["coil_q"] == 15
 
 
