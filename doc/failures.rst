@@ -230,6 +230,87 @@ model_envelope: the wake under drive has a dip no two-time-constant envelope fol
    one-shot and the driver's ballast, or a model form with the kick's end in
    it.
 
+Third revision: margin, the wake under drive and the RF layout
+----------------------------------------------------------------
+
+These notes come from ``signoff sim signoff/romvane.toml BENCH --corner C
+--samples 0`` on copies of the tree that differ from it by the one change
+named, on the schematic (``--schematic``) or on the extracted core as said.
+
+The trap and the damper carried as much 24 GHz current as the collector
+   The 60 pH and 183 fF trap is -27 ohm at 24 GHz and the 123 fF damper
+   -51 ohm, so the collector coil carried their current too. The zcol bench
+   now prints the output network's loss from the collector to RFOUT at
+   24 GHz (network_loss_db): 1.58 dB at slow_hot on the schematic of the
+   previous revision. Attempts, all with a trap of higher inductance and a
+   smaller cap:
+
+   1. Trap 250 pH and 44 fF, damper 40 pH, 99 fF and 10 ohm: 1.41 dB and
+      8.36 dBm at slow_hot, but 34.9 ohm at the collector near 124 GHz at
+      fast_cold, over the 30 ohm of collector_harmonics.
+   2. Trap 400 pH and 27.5 fF with a 30 pH, 80 fF damper: 1.16 dB, but
+      34.4 ohm at 60 GHz at fast_cold, where the trap turns inductive just
+      above its zero and resonates with the collector.
+   3. A resistor of 4.3 or 6 ohm in series with the trap: 1.19 dB, 33.5 ohm
+      at 60 GHz. A damper tuned to 60 or 70 GHz with 120 or 200 pH made peaks
+      of 50 to 127 ohm near 80 to 95 GHz instead.
+
+   The trap is now 300 pH with 37 fF and the damper stays at 20 pH, 123 fF
+   and 6 ohm: 1.39 dB at slow_hot and 24.6 ohm at fast_cold on the schematic,
+   and 8.33 dBm at slow_hot against 7.57 dBm before. The 0.9 dB target is
+   not met: a damper broad enough to hold 60 to 150 GHz under 30 ohm has a
+   capacitive admittance at 24 GHz that the collector coil must carry.
+
+A local bypass on the CB caps' return resonated with the bank
+   A 5 pF cap at the collector coil's cold end, returned on vb2, stood in
+   parallel with the supply bank returned on vs2. Once the bank's loop came
+   down to 5 pH the bank was inductive at 24 GHz and the two resonated in
+   parallel near the carrier: 5.72 dBm at slow_hot on the schematic, 1.28 dBm
+   on the extracted core. Returned with the bank on vs2 it gives 8.45 dBm on
+   the schematic.
+
+The redrawn core needed the coils retuned
+   The wider arrays and straps put more capacitance on the collector bus and
+   the CE bases (out2 105 fF and bias2 150 fF against 67 and 85 fF before,
+   counting coupling). With the coils of the schematic the extracted output
+   at slow_hot was 6.47 dBm. The collector coil came down from 150 to 80 pH
+   and the driver's shunt coil from 290 to 180 pH (inter-stage mismatch at
+   slow_hot from 1.86 to about 0.67 dB, 1.6 dB at fast_cold); the extracted
+   output at slow_hot is then 7.54 dBm. A series coil of 130 to 210 pH moved
+   it by at most 0.1 dB.
+
+8.0 dBm at the worst corner is not reached
+   The target of 8.0 dBm at every corner on the extracted core is met on the
+   schematic (8.33 dBm at slow_hot) but not on the redrawn core (7.54 dBm),
+   after the output network change, the local bypass, the retuned inter-stage
+   match and the lower emitter loop (loop_e2 from 21 to 6 pH). The
+   inter-stage load line (a higher feedback resistor in the driver) and the
+   cascode split were not changed in this revision.
+
+A slower kick release deepened the dip
+   With the one-shot's pull-ups at 0.5/2 and 0.5/4 um the tt dip under drive
+   was 2.27 and 1.37 dB (1.03 dB before) and the output within 1 dB only after
+   13.6 and 16.6 ns, on the schematic. The stacks stay unballasted under
+   drive for longer, so they pump up more.
+
+The kick ballast traded the dip for an overshoot
+   The output mirror's switches now reach the CE bases through Rb/3 (and the
+   reference through N Rb/3), so the bases keep a ballast under drive while
+   the kick lasts. On the schematic the dip fell to 0.04 dB or less at tt,
+   slow_cold, fast_cold and fast_hot (1.03, 0.90, 2.57 and 2.02 dB before),
+   but the output overshoots by about 2.5 dB at tt and is within 1 dB of
+   settled only 11.9 ns (tt), 11.8 ns (slow_cold) and 10.4 ns (fast_hot) after
+   EN. The driver is pumped to 14.9 mA during the kick and recovers through
+   its 15 kohm ballast. Ballasting the driver during the kick without slowing
+   its undriven wake is the next step.
+
+The pulse droops 2.3 to 2.8 dB
+   With EN 25 ns ahead of a 50 ns burst the first 50 cycles read 12.7 dBm and
+   the last 9.9 dBm at tt on the schematic. No change to the kick reaches it,
+   because the kick has ended before the carrier arrives. The stacks start
+   at 48 and 17 mA and fall over 10 to 20 ns, which needs a faster base
+   response under drive.
+
 Targets of the plan that are not met
 ------------------------------------
 
