@@ -302,3 +302,190 @@ and the sequencer.
      - model_gain, model_envelope, the model_top_level_slip fault, CI wall
        time
      - now
+
+Review of the drawn core, the model and the sequencer
+-----------------------------------------------------
+
+"Partly" and "not done" are said of what this revision changed; the
+rows themselves are judged in CI. "Later" marks what comes with the model
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 18 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - When
+   * - R31
+     - high
+     - The sign-off view has no wire resistance and the drawing had single
+       vias and thin straps: 0.7 to 46 ohm in the RF paths, which took pout
+       at slow_hot from 7.46 to 5.23 dBm when lumped in.
+     - The RF stages are redrawn with via arrays at every layer change and
+       straps fed at their centres. The paths bench measures each path's
+       resistance from the GDS (0.05 to 1.57 ohm, every one within its
+       budget), and the four that end at a port sit in the parameter list.
+     - path_resistance row of romvane_core, the path resistances of the parameter list in every bench
+     - now
+   * - R32
+     - high
+     - The output CB caps returned through a 0.3 um strip to one pin up to
+       120 um away (about 20 pH).
+     - vb planes under the CB caps with a pin beside every cap; every loop of
+       the parameter list comes from the drawn return (doc/layout.rst).
+     - rollett_k and delta rows; the 120 GHz and doubled-loop crossings were
+       not rerun
+     - partly
+   * - R33
+     - high
+     - The output shunt cap returned through a ptap and the substrate only.
+     - XCop returns on the vb2 plane in metal, and every substrate tap
+       reaches vss in metal.
+     - lvs of romvane_core, pout rows
+     - now
+   * - R34
+     - medium
+     - Vias carried up to 2.3 times the kit's electromigration limit.
+     - Via arrays and widths sized for each path's largest DC current against
+       the kit's limits derated to 125 C (n = 2, 0.9 eV); the worst ratio is
+       0.93.
+     - path_electromigration row of romvane_core
+     - now
+   * - R35
+     - medium
+     - The mirror references sat at one end of their arrays, with the strap
+       fed from the far end.
+     - Each reference sits in the middle of its CE array with a dummy on both
+       sides, and the ve straps have pins over every other unit.
+     - istack_output and the mismatch rows
+     - now
+   * - R36
+     - medium
+     - The supply banks sat 250 um from their stages on one thin wire, and
+       vcc2 swung 0.21 to 0.41 V at 24 GHz.
+     - vcc and vs pins side by side at the bank's nearest cap, and a 5 pF
+       local bypass at the collector coil's cold end returned with the bank.
+       The banks sit 50 to 65 um above their stages, not beside them.
+     - pout rows; vcc2's swing is not printed by a bench yet
+     - partly
+   * - R37
+     - high
+     - The trap and the damper carried as much 24 GHz current as the
+       collector, so the output network lost 1.59 dB at slow_hot.
+     - Trap of 300 pH with 37 fF. The zcol bench prints the network's loss:
+       1.39 dB at slow_hot on the schematic, against 0.9 dB asked;
+       collector_harmonics keeps its bound (doc/failures.rst).
+     - collector_harmonics, pout_corners, the network_loss_db figure
+     - now, target missed
+   * - R38
+     - medium
+     - The output stage was under-driven at slow_hot, the driver's feedback
+       burning more than reached the output bases.
+     - The inter-stage shunt coil was retuned on the extracted core (180 pH);
+       the driver's large-signal load line was not changed and
+       doc/interstage.rst was not revised.
+     - interstage_match, main
+     - not done
+   * - R39
+     - medium
+     - main was 7.36 dBm at slow_hot, and three sigma of mismatch reached
+       below 7 dBm.
+     - Margin from the output network, the local bypass and the shorter
+       emitter return; the cascode split was not changed. The extracted
+       output at slow_hot is about 7.5 dBm, under the 8.0 dBm target.
+     - main and pout_corners
+     - partly
+   * - R40
+     - medium
+     - The output CE peaked at 2.04 V at fast_cold, above its BVceo.
+     - The ve2 return fell from 21 to 6 pH with pins over every other unit.
+       The datasheet does not yet list the figures outside the model's fitted
+       range.
+     - vce_peak_corners
+     - partly
+   * - R41
+     - high
+     - Under 0 dBm the output dipped 3.6 dB when the kick ended.
+     - The output mirror's kick reaches the CE bases through Rb/3: on the
+       schematic the dip is 0.04 dB or less, but the output is within 1 dB
+       only 10.4 to 11.9 ns after EN. The envelope bench prints dip_db and
+       settle_1db_ns.
+     - the envelope bench's figures, model_envelope
+     - partly
+   * - R42
+     - high
+     - The envelope model is judged on the waveform it was fitted to.
+     - Comes with the model work that follows.
+     - model_envelope
+     - later
+   * - R43
+     - low
+     - Comments called the reservoir resistor 6 ohm (it read about 50 ohm)
+       and the driver's ballast 20 kohm.
+     - The reservoir resistor is now the 6 ohm that was meant (40 x 0.67 um),
+       which lowered the 3 dBm turn-on peak on the schematic; the ballast
+       comment reads 15 k.
+     - reading
+     - now
+   * - R44
+     - medium
+     - The reference currents are typed in many decks, and the gain model's
+       join drops the coupling between stages.
+     - Comes with the model work that follows.
+     - model_gain
+     - later
+   * - R45
+     - medium
+     - CI took 32 minutes on 8 cores and 204 CPU minutes.
+     - The PAE levels run as separate ngspice runs side by side; the closing
+       note gives the time.
+     - CI timing
+     - now
+   * - R46
+     - high
+     - A 160 CPU-minute CI cannot hold with the levers named.
+     - Comes with the model work that follows.
+     - CI timing
+     - later
+   * - R47
+     - high
+     - A cascode split that follows temperature moves fast_hot as much as
+       slow_hot.
+     - The split was not changed; a 3 dBm crossing at fast_hot joins make
+       crossings.
+     - vce_peak_corners, the 3 dBm crossings
+     - now
+   * - R48
+     - high
+     - The fixes offered for the wake spent rows without headroom, and a bias
+       change after the layout would undo its tables.
+     - The kick ballast was made on the schematic and drawn in the same
+       revision; the dip's mechanism was probed first (doc/failures.rst).
+     - wake rows, pdc_drive
+     - now
+   * - R49
+     - high
+     - One ground plane would bypass the degeneration lines, and the paths
+       lived only in a document.
+     - Separate vb, vs and ve returns, each its own port; the paths bench
+       reads the GDS; the planted layout fault leaves out one emitter via
+       array.
+     - path rows, layout_via_missing
+     - now
+   * - R50
+     - high
+     - A one-state wake model cannot make the dip.
+     - Comes with the model work that follows.
+     - model_envelope
+     - later
+   * - R51
+     - high
+     - A 50 ns pulse drooped 2.6 dB from its first to its last 50 cycles.
+     - The cosim pulse is 50 ns and its bench prints droop_db. No change made
+       here reaches the droop (2.3 to 2.8 dB on the schematic).
+     - cosim bench's droop figure
+     - not done
