@@ -22,7 +22,7 @@ Python model reads as well.
             VCC1 --coil--+                            VCC2 --coil--+--48 GHz trap, damper
                          |                                         |
 RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil--> RFOUT
- (40 pH degeneration,    |  |     (290 pH shunt, 2 pF series)      |   |   (24 ohm load line)
+ (40 pH degeneration,    |  |     (180 pH shunt, 2 pF series)      |   |   (24 ohm load line)
   rsil shunt feedback)   |  +----- cascode_bias (cb1 on VCC1, cb2 on VCC2) -----+
               bias1 -----+                                  ^          |
                  |                                          |        bias2
@@ -106,6 +106,16 @@ extracted core only. The model's gain meets its row at every corner; its wake
 envelope does not, and stands on signoff/pending with its best figure and
 three recorded attempts (doc/failures.rst).
 
+The drawn core is an RF layout: via arrays at every layer change, separate
+return planes per stage (vb, vs) and emitter straps (ve), each its own port,
+and the mirror references in the middle of their CE arrays. The extraction
+holds capacitance only, so the paths bench of signoff/romvane_core.toml reads
+the drawn metal's resistance and electromigration from the GDS
+(measure/paths.py, rows path_resistance and path_electromigration), and the
+resistances of the paths that end at a port sit in the parameter list.
+doc/layout.rst gives the path and loop tables. signoff's own resistance
+extraction cannot stand in on this core, which signoff/pending records.
+
 The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
 errors, an LVS match, the core's area (215,300 um2) and the inter-stage
 mismatch loss on the extracted nets at every corner (0.11 dB at tt, 1.81 dB at fast_cold, against a bound of 2 dB of its own).
@@ -134,10 +144,10 @@ because it takes its coils from the parameter list.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| reference_two_units | both mirror references drawn with two emitter units | istack_output, 15.9 to 21.4 mA against 22.0 to 26.9 mA at every corner |
-| interstage_cap_decade | the inter-stage cap_cmim drawn 3.7 um instead of 37 um | main_typ, -2.46 dBm at tt |
-| layout_via_missing | the output CE emitter strap's via stacks left out of the layout script | lvs of romvane_core |
-| model_top_level_slip | the driver's shunt coil typed as 209 pH in the top netlist in place of its value from the parameter list | model_gain, 1.18 dB at fast_cold and over 0.5 dB at four corners |
+| reference_two_units | both mirror references drawn with two emitter units | istack_output |
+| interstage_cap_decade | the inter-stage cap_cmim sized for 0.2 pF, 11.7 um instead of 37 um | main_typ |
+| layout_via_missing | the Via2 array of one output CE unit's emitter left out of the layout script | lvs of romvane_core |
+| model_top_level_slip | the driver's shunt coil typed as 130 pH in the top netlist in place of its value from the parameter list (180 pH) | model_gain |
 | sequencer_lead_short | the sequencer's lead count compared one cycle early | sequencer_bench, 793 failures |
 
 ## Commands
