@@ -11,8 +11,21 @@ from measure.wrdata import MeasureError
 BAND_DB = 1.0
 
 
-def cycle_amplitudes(time, values, freq, start, stop):
-    """Middle time and peak amplitude of the carrier over every whole cycle from start to stop."""
+def cycle_envelope(time, values, freq, start, stop):
+    """Amplitude and phase of the carrier over each whole cycle from start to stop.
+
+    Each cycle is resampled uniformly and reduced by a single-bin DFT, so the
+    phase is that of the cosine, in degrees, and a delay makes it more negative.
+    Returns the cycles' middle times, peak amplitudes and phases."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("the waveform needs time and values of one length, at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time does not rise strictly")
+
     cycles = int(np.floor((stop - start) * freq * (1 + 1e-9)))
     if cycles < 1:
         raise MeasureError(f"no whole carrier cycle from {start * 1e9:.6g} ns to {stop * 1e9:.6g} ns")
@@ -26,12 +39,20 @@ def cycle_amplitudes(time, values, freq, start, stop):
             f"a cycle holds only {np.min(counts)} samples, at least {MIN_SAMPLES_PER_CYCLE} a cycle are needed"
         )
 
-    # Uniform resampling, one single-bin DFT per cycle
+    # Uniform resampling
     grid = start + np.arange(cycles * POINTS_PER_CYCLE) / (POINTS_PER_CYCLE * freq)
     uniform = np.interp(grid, time, values).reshape(cycles, POINTS_PER_CYCLE)
     carrier = np.exp(-2j * np.pi * freq * grid).reshape(cycles, POINTS_PER_CYCLE)
-    amplitude = np.abs(2 / POINTS_PER_CYCLE * np.sum(uniform * carrier, axis=1))
-    return edges[:-1] + 0.5 / freq, amplitude
+    phasor = 2 / POINTS_PER_CYCLE * np.sum(uniform * carrier, axis=1)
+
+    middle = edges[:-1] + 0.5 / freq
+    return middle, np.abs(phasor), np.degrees(np.angle(phasor))
+
+
+def cycle_amplitudes(time, values, freq, start, stop):
+    """Middle time and peak amplitude of the carrier over every whole cycle from start to stop."""
+    middle, amplitude, _ = cycle_envelope(time, values, freq, start, stop)
+    return middle, amplitude
 
 
 def settled_amplitude(middle, amplitude, window):
