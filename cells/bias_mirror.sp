@@ -1,6 +1,5 @@
-.subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40 kick_share=3
+.subckt bias_mirror iref vcc bias dis_h en_h kick_b vss params: ratio=40
 .param rb={120000/ratio}
-.param rk={rb/kick_share}
 
 * REFERENCE
 * Nx=1 at the density of one CE unit, so the mirror ratio is the CE unit count
@@ -38,16 +37,7 @@ xclampb bias dis_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2
 * Unit fingers of 0.3 um, ratio times as many across Rb as across N x Rb, so the on-resistances keep the Rb ratio (ratio up to 40).
 * 2 x floor(40/ratio) fingers across N x Rb charge 2.5 pF of CE base network within the kick.
 * The n-wells sit on fe, and every terminal stays below 1.2 V.
-xkickb kickc kick_b fe fe sg13_lv_pmos w={ratio*2*floor(40/ratio)*0.3u} l=0.13u ng={ratio*2*floor(40/ratio)} ad={ratio*2*floor(40/ratio)*0.1p} as={ratio*2*floor(40/ratio)*0.1p} pd={ratio*2*floor(40/ratio)*1.28u} ps={ratio*2*floor(40/ratio)*1.28u}
-xkickr kickrc kick_b fe fe sg13_lv_pmos w={2*floor(40/ratio)*0.3u} l=0.13u ng={2*floor(40/ratio)} ad={2*floor(40/ratio)*0.1p} as={2*floor(40/ratio)*0.1p} pd={2*floor(40/ratio)*1.28u} ps={2*floor(40/ratio)*1.28u}
-
-
-* KICK BALLAST
-* Rb/3 in series with the output mirror's switches. Under drive a bare switch left the CE bases unballasted,
-* and when it opened the output base fell below its driven value and the output dipped 2.6 dB (fast_cold).
-* The driver keeps Rb/150 (kick_share=150, 100 ohm, the shortest rppd), because its wake needs the full kick.
-xrkb kickc bias vss rppd w=2u l={(rk-34.9)/129.24*1u}
-* N x rk, so the kick drops still cancel without drive
-xrkr kickrc refb vss rppd w=0.5u l={(ratio*rk-140)/507.8*1u}
+xkickb bias kick_b fe fe sg13_lv_pmos w={ratio*2*floor(40/ratio)*0.3u} l=0.13u ng={ratio*2*floor(40/ratio)} ad={ratio*2*floor(40/ratio)*0.1p} as={ratio*2*floor(40/ratio)*0.1p} pd={ratio*2*floor(40/ratio)*1.28u} ps={ratio*2*floor(40/ratio)*1.28u}
+xkickr refb kick_b fe fe sg13_lv_pmos w={2*floor(40/ratio)*0.3u} l=0.13u ng={2*floor(40/ratio)} ad={2*floor(40/ratio)*0.1p} as={2*floor(40/ratio)*0.1p} pd={2*floor(40/ratio)*1.28u} ps={2*floor(40/ratio)*1.28u}
 
 .ends bias_mirror

@@ -440,10 +440,8 @@ def bias_mirror(channel, name, ratio, x, upper_x, iref, bias, vcc="vcc1"):
     end and the nets of the reference's collector and base."""
     rb = 120000 / ratio
     kick = 2 * (40 // ratio)        # 0.3 um switch fingers across N x Rb, ratio times as many across Rb
-    rk = rb / KICK_SHARE[name]                # kick ballast, as in the netlist
-    refc, refb, fc, fe, stand, kickc, kickrc = (f"{name}.{net}" for net in
-                                                ("refc", "refb", "fc", "fe", "stand", "kickc", "kickrc"))
-    channel.local([iref, bias, refc, refb, fc, fe, stand, kickc, kickrc])
+    refc, refb, fc, fe, stand = (f"{name}.{net}" for net in ("refc", "refb", "fc", "fe", "stand"))
+    channel.local([iref, bias, refc, refb, fc, fe, stand])
 
     # helper, diode and follower
     upper = Row(channel, True, upper_x)
@@ -458,9 +456,9 @@ def bias_mirror(channel, name, ratio, x, upper_x, iref, bias, vcc="vcc1"):
     # switches and clamps
     lower = Row(channel, False, x + 1.5)
     kick_bias = lower.add(mos("pmos", ratio * kick * 0.3, 0.13, ratio * kick), gap=2.0)
-    hook_mos(channel, kick_bias, d=kickc, g="kick_b", s=fe)
+    hook_mos(channel, kick_bias, d=bias, g="kick_b", s=fe)
     kick_ref = lower.add(mos("pmos", kick * 0.3, 0.13, kick), gap=2.0)
-    hook_mos(channel, kick_ref, d=kickrc, g="kick_b", s=fe)
+    hook_mos(channel, kick_ref, d=refb, g="kick_b", s=fe)
     hook_mos(channel, lower.add(mos("nmosHV", 10, 0.45, 2), gap=1.6), d=stand, g="en_h", s="vss")  # standing current
     hook_mos(channel, lower.add(mos("nmosHV", 4, 0.45, 1), gap=1.6), d=iref, g="dis_h", s="vss")   # sinks a full IREF
     hook_mos(channel, lower.add(mos("nmosHV", 1, 0.45, 1), gap=1.6), d=bias, g="dis_h", s="vss")   # light on the RF node
@@ -468,9 +466,7 @@ def bias_mirror(channel, name, ratio, x, upper_x, iref, bias, vcc="vcc1"):
 
     # ballast resistors, turned below the switches, in stripes of up to 80 um
     for lift, w, l, a, b, stripe in ((9.0, 0.5, (ratio * rb - 140) / 507.8, fe, refb, 80),   # N x Rb = 120 k
-                                     (13.0, 2, (rb - 34.9) / 129.24, fe, bias, 80),        # Rb
-                                     (19.5, 0.5, (ratio * rk - 140) / 507.8, kickrc, refb, 40),  # N x rk
-                                     (25.0, 2, (rk - 34.9) / 129.24, kickc, bias, 40)):    # rk
+                                     (13.0, 2, (rb - 34.9) / 129.24, fe, bias, 80)):       # Rb
         bends = math.ceil(l / stripe) - 1
         lower.x = x
         dev = res("rppd", w, segment(l, w, bends), bends, turn=True)
@@ -997,7 +993,6 @@ RIGHT = 528.0
 REF_NX = 1                    # xref of both mirrors
 RATIO_DRIVER = 8
 RATIO_OUTPUT = 40
-KICK_SHARE = {"bm1": 150, "bm2": 3}     # Rb over the kick ballast
 
 Y_JOG = 73.0                  # first Metal3 jog level, the next 2 um over it to keep the bias lines apart
 Y_CE = 104.0                  # CE rows
