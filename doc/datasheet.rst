@@ -1,6 +1,11 @@
 Romvane 24 GHz power amplifier macro
 ====================================
 
+The figures and tables of this datasheet come from the release run at
+commit a5210e9, before the output network, the inter-stage coil and the
+core's drawing were changed; doc/layout.rst and doc/failures.rst give the
+figures of the present revision until the datasheet is made again.
+
 Romvane is a two-stage class-A power amplifier macro on IHP SG13G2 for the
 transmit path of a pulsed short-range automotive radar. It delivers at least
 7 dBm into 50 ohm for 0 dBm of drive at 24 GHz, at every corner, and its bias

@@ -410,12 +410,12 @@ work.
    * - R41
      - high
      - Under 0 dBm the output dipped 3.6 dB when the kick ended.
-     - The output mirror's kick reaches the CE bases through Rb/3: on the
-       schematic the dip is 0.04 dB or less, but the output is within 1 dB
-       only 10.4 to 11.9 ns after EN. The envelope bench prints dip_db and
-       settle_1db_ns.
+     - The envelope bench prints dip_db and settle_1db_ns. A kick ballast
+       (Rb/3 in the output mirror's kick path) removed the dip on the
+       schematic but slowed the bias-loop runs of the extracted core to a
+       time-out, so it was taken out again (doc/failures.rst).
      - the envelope bench's figures, model_envelope
-     - partly
+     - not done
    * - R42
      - high
      - The envelope model is judged on the waveform it was fitted to.
@@ -461,12 +461,13 @@ work.
      - now
    * - R48
      - high
-     - The fixes offered for the wake spent rows without headroom, and a bias
-       change after the layout would undo its tables.
-     - The kick ballast was made on the schematic and drawn in the same
-       revision; the dip's mechanism was probed first (doc/failures.rst).
+     - The fixes offered for the wake spent rows without headroom, and a
+       bias change after the layout would undo its tables.
+     - The dip's mechanism was probed on the schematic first; the one change
+       tried was drawn in the same revision and then taken out again
+       (doc/failures.rst).
      - wake rows, pdc_drive
-     - now
+     - not done
    * - R49
      - high
      - One ground plane would bypass the degeneration lines, and the paths

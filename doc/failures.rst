@@ -304,6 +304,12 @@ The kick ballast traded the dip for an overshoot
    its 15 kohm ballast. Ballasting the driver during the kick without slowing
    its undriven wake is the next step.
 
+   On the extracted core the same change slowed the bias-loop bench to
+   597 s at tt and past its 30 minute limit at fast_cold (the clean-clone CI
+   run at commit 5d70b53), and the driver's wake at slow_hot read 21.8 ns.
+   The kick ballast was taken out again; without it the driver's wake at
+   slow_hot reads 18.8 ns on the extracted core.
+
 The pulse droops 2.3 to 2.8 dB
    With EN 25 ns ahead of a 50 ns burst the first 50 cycles read 12.7 dBm and
    the last 9.9 dBm at tt on the schematic. No change to the kick reaches it,

@@ -64,6 +64,12 @@ figures by under 5 ps at tt, slow_cold and fast_hot. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner and
 the model's figures.
 
+The table below comes from the previous revision of the circuit and the
+first drawing of the core. The output network, the inter-stage coil and the
+core's drawing have changed since; the failure notes (doc/failures.rst, third
+revision) and doc/layout.rst give the figures of this revision with their
+runs, and the table is to be made again from a release run of it.
+
 | Row | Limit | Schematic, worst corner | Sign-off run, worst | View of the sign-off figure |
 |---|---|---|---|---|
 | main_typ | at least 7 dBm | 9.894 (tt) | 9.887 (tt) | extracted core |
