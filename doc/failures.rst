@@ -294,9 +294,9 @@ A slower kick release deepened the dip
    drive for longer, so they pump up more.
 
 The kick ballast traded the dip for an overshoot
-   The output mirror's switches now reach the CE bases through Rb/3 (and the
-   reference through N Rb/3), so the bases keep a ballast under drive while
-   the kick lasts. On the schematic the dip fell to 0.04 dB or less at tt,
+   With the output mirror's switches reaching the CE bases through Rb/3 (and
+   the reference through N Rb/3), the bases kept a ballast under drive while
+   the kick lasted. On the schematic the dip fell to 0.04 dB or less at tt,
    slow_cold, fast_cold and fast_hot (1.03, 0.90, 2.57 and 2.02 dB before),
    but the output overshoots by about 2.5 dB at tt and is within 1 dB of
    settled only 11.9 ns (tt), 11.8 ns (slow_cold) and 10.4 ns (fast_hot) after
