@@ -11,12 +11,15 @@
 Xlin rfin drv_in coil l={l_in}
 
 * DRIVER COILS AND GROUND LOOPS
-* The drawn paths from the devices to the emitter and collector ports carry
-* their resistance here, since the extraction holds capacitance only
+* The drawn paths from the devices to the emitter and collector ports, and the
+* CB bases' runs to their caps, carry their resistance here, since the
+* extraction holds capacitance only. A base run lies in series with its cap's
+* return, so its resistance sits in the vb return.
 Rve1 ve1 ve1_r {r_ve1}
 Xle1 ve1_r ve1_loop coil l={l_e1}
 Lve1 ve1_loop vss {loop_e1*loop_scale}
-Lvb1 vb1 vss {loop_b1*loop_scale}
+Rvb1 vb1 vb1_r {r_vb1}
+Lvb1 vb1_r vss {loop_b1*loop_scale}
 Lvs1 vs1 vss {loop_s1*loop_scale}
 Rdrv_out drv_out drv_out_r {r_drv_out}
 Xld drv_out_r vcc1 coil l={l_d}
@@ -29,7 +32,8 @@ Lw_is is_mid st2_in {l_line*loop_scale}
 Rve2 ve2 ve2_r {r_ve2}
 Xle2 ve2_r ve2_loop coil l={l_e2}
 Lve2 ve2_loop vss {loop_e2*loop_scale}
-Lvb2 vb2 vss {loop_b2*loop_scale}
+Rvb2 vb2 vb2_r {r_vb2}
+Lvb2 vb2_r vss {loop_b2*loop_scale}
 Lvs2 vs2 vss {loop_s2*loop_scale}
 Rout2 out2 out2_r {r_out2}
 Xlc out2_r vcc2 coil l={l_c}

@@ -10,8 +10,12 @@ XQce2 mid bias vce_gnd vss npn13G2 Nx=4
 * CB ARRAY WITH SPLIT BYPASS
 XQcb1 out cb mid vss npn13G2 Nx=4                   $ same units as the CE array
 XQcb2 out cb mid vss npn13G2 Nx=4
-XCcb1 cb byp_gnd cap_cmim w=23.5u l=23.5u           $ 0.8 pF per CB device, placed against it for a short loop
-XCcb2 cb byp_gnd cap_cmim w=23.5u l=23.5u
+XCcb1 cb cbret cap_cmim w=23.5u l=23.5u             $ 0.8 pF per CB device, placed against it for a short loop
+XCcb2 cb cbret cap_cmim w=23.5u l=23.5u
+* 4.1 ohm in series with the caps' return damps the CB base loop above the band. With 0.3 ohm there
+* the extracted core oscillated near 180 GHz, with 0.6 ohm it did not; the base runs' own metal,
+* 0.7 ohm cold to 1.2 ohm hot for the two units, is too little to rest on.
+XRcb cbret byp_gnd vss rppd w=48u l=0.5u
 
 * FEEDBACK
 XRfb out fbk vss rsil w=2u l=34u                     $ 120 ohm shunt feedback sets the gain, input and output. rsil rises 3100 ppm/K,

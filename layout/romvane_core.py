@@ -876,23 +876,27 @@ def stage_driver(sizes):
     box(METAL[6], fbk.center().x - 0.82, y - 0.82, x + 0.82, y + 0.82)
     box(METAL[6], x - 0.82, cfb["top"].top - 1.0, x + 0.82, y + 0.82)
 
-    # CB caps on the vb1 plane
+    # CB caps on their own Metal5 plate, returned to the vb1 strip through the
+    # damping resistor over them
     caps = cb_caps(stage, sizes["XCcb"], 1)
-    plane = pya.DBox(caps[0]["bot"].left, caps[0]["bot"].bottom, caps[-1]["bot"].right, caps[-1]["bot"].top)
-    box(METAL[5], plane.left, plane.bottom, plane.right, plane.top)
+    plate = pya.DBox(caps[0]["bot"].left, caps[0]["bot"].bottom, caps[-1]["bot"].right, caps[-1]["bot"].top)
+    box(METAL[5], plate.left, plate.bottom, plate.right, plate.top)
+    w, l = sizes["XRcb"]
+    _, strip = wide_res(w, l, plate.center().x - w / 2, plate.top + 2.8)     # its lower band overlaps the plate
 
     # PORTS
     label(6, cin["top"].center().x, cin["top"].center().y, "drv_in")
     out_pin = port(6, stage["out"], "drv_out")
     ve_pins = unit_ports(6, stage["ve"], "ve1", stage["ce"])
-    for c in caps:
-        label(5, c["bot"].center().x, plane.bottom + 0.3, "vb1")
-    label(5, plane.center().x, plane.center().y, "vb1")
+    for x in (strip.left + 2.0, strip.center().x, strip.right - 2.0):
+        label(5, x, strip.center().y, "vb1")
 
     path_entry("ce1_emitter", [rect(2, u["e"]) for u in stage["ce"]], [rect(6, pin) for pin in ve_pins])
     path_entry("cb1_collector", [rect(1, u["c"]) for u in stage["cb"]],
                [rect(6, out_pin)])
     path_entry("base1_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cin["bot"])])
+    path_entry("cb1_base", [rect(1, u["b"]) for u in stage["cb"]], [rect(6, c["top"]) for c in caps])
+    stage["vb_top"] = strip.top
     return stage
 
 
@@ -972,6 +976,7 @@ def stage_output(sizes):
     path_entry("cb2_collector", [rect(1, u["c"]) for u in stage["cb"]],
                [rect(6, out_pin)])
     path_entry("base2_feed", [rect(1, u["b"]) for u in stage["ce"]], [rect(5, cis["bot"])])
+    path_entry("cb2_base", [rect(1, u["b"]) for u in stage["cb"]], [rect(6, c["top"]) for c in caps])
     return stage, local, reservoir, plane_top
 
 
@@ -1009,7 +1014,7 @@ X_BANK1 = 4.0                 # driver bank
 SPREAD_OUT = 12.0             # room each side of the output reference for the output network
 
 SIZES = {
-    "driver": {"XCin": 23, "XCfb": 20, "XCcb": 23.5, "XRfb": (2, 34),
+    "driver": {"XCin": 23, "XCfb": 20, "XCcb": 23.5, "XRcb": (48, 0.5), "XRfb": (2, 34),
                "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
     "output": {"XCis": 37, "XCcb": 13, "XCcbr": 58, "XRcbr": (40, 0.67), "XCob": 36, "XCop": 8, "XCtr": 4.88,
                "XCh": 9, "XRh": (40, 0.67), "XCloc": 58, "XCf": 58, "XCdp": 58, "XRdp": (46, 0.5)},
@@ -1043,7 +1048,7 @@ def main():
     output, local, reservoir, plane_top = stage_output(SIZES["output"])
 
     # banks: the driver's over its stage, the output's over the local bypass
-    feed1, _ = bank(X_BANK1, plane_top + 2.0, SIZES["driver"])
+    feed1, _ = bank(X_BANK1, max(plane_top, driver["vb_top"]) + 2.0, SIZES["driver"])
     feed2, _ = bank(local["bot"].left + 0.6, reservoir[0]["bot"].top + 1.2, SIZES["output"])
     x_vcc2 = feed2[-1]["bot"].right + 2.0
     join_tops(local, feed2[0])

@@ -14,7 +14,7 @@ NETWORK_VALUES = [
     "coil_q", "coil_f0", "l_in", "l_e1", "loop_e1", "loop_b1", "loop_s1", "l_d", "r_line", "l_line",
     "l_e2", "loop_e2", "loop_b2", "loop_s2", "l_c", "l_t", "l_h", "l_s",
     "c_drv_in", "c_drv_out", "c_st2_in", "c_out2", "c_otap", "c_rfout",
-    "r_ve1", "r_drv_out", "r_ve2", "r_out2",
+    "r_ve1", "r_drv_out", "r_ve2", "r_out2", "r_vb1", "r_vb2",
 ]
 
 # The benches feed each supply through 0.5 nH and 0.2 ohm
@@ -41,7 +41,8 @@ def network_elements(freq, values):
         ("ve1", "ve1_r", resistor_impedance(freq, v["r_ve1"])),
         ("ve1_r", "ve1_loop", coil(v["l_e1"])),
         ("ve1_loop", GROUND, inductor_impedance(freq, v["loop_e1"])),
-        ("vb1", GROUND, inductor_impedance(freq, v["loop_b1"])),
+        ("vb1", "vb1_r", resistor_impedance(freq, v["r_vb1"])),
+        ("vb1_r", GROUND, inductor_impedance(freq, v["loop_b1"])),
         ("vs1", GROUND, inductor_impedance(freq, v["loop_s1"])),
         ("drv_out", "drv_out_r", resistor_impedance(freq, v["r_drv_out"])),
         ("drv_out_r", "vcc1", coil(v["l_d"])),
@@ -54,7 +55,8 @@ def network_elements(freq, values):
         ("ve2", "ve2_r", resistor_impedance(freq, v["r_ve2"])),
         ("ve2_r", "ve2_loop", coil(v["l_e2"])),
         ("ve2_loop", GROUND, inductor_impedance(freq, v["loop_e2"])),
-        ("vb2", GROUND, inductor_impedance(freq, v["loop_b2"])),
+        ("vb2", "vb2_r", resistor_impedance(freq, v["r_vb2"])),
+        ("vb2_r", GROUND, inductor_impedance(freq, v["loop_b2"])),
         ("vs2", GROUND, inductor_impedance(freq, v["loop_s2"])),
         ("out2", "out2_r", resistor_impedance(freq, v["r_out2"])),
         ("out2_r", "vcc2", coil(v["l_c"])),
