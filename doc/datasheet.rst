@@ -407,11 +407,15 @@ The CB bases on cap_cmim
 
 A cascode only works if its CB base is at RF ground. Each CB device has its
 own cap_cmim (0.26 pF in the output stage, 0.8 pF in the driver) placed
-against it, with its return loop of 3 to 4 pH to the CB bypass pin, so the
-base stays capacitive to about 49 GHz. A 15 pF reservoir behind 6 ohm on the
-output CB base carries the base current that the saturated array draws as RF
-arrives, before the bias loop settles, and damps the base loop above the
-band.
+against it. The output stage's caps return to their pin through a 4 pH loop,
+so the base stays capacitive to about 49 GHz. A 15 pF reservoir behind 6 ohm
+on the output CB base carries the base current that the saturated array
+draws as RF arrives, before the bias loop settles, and damps the base loop
+above the band. The driver's caps return through a 4.1 ohm rppd: with an
+inductive return and no resistance, the driver's collector shows a negative
+resistance far above the band. The amplifier's stability is judged from 1 to
+300 GHz (row mu_300ghz) and by the ring after a 2 fC kick into the driver's
+collector with EN high and no carrier (row kick_ring).
 
 Only the CE bases switch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -490,3 +490,10 @@ work.
        here reaches the droop (2.3 to 2.8 dB on the schematic).
      - cosim bench's droop figure
      - not done
+   * - R52
+     - high
+     - The extracted core oscillated near 180 GHz: the driver's CB bases
+       returned through a loop with no resistance in the view.
+     - A 4.1 ohm rppd in that return; the base runs in the view.
+     - mu_300ghz, kick_ring
+     - now

@@ -317,6 +317,48 @@ The pulse droops 2.3 to 2.8 dB
    at 48 and 17 mA and fall over 10 to 20 ns, which needs a faster base
    response under drive.
 
+Stability above the band
+------------------------
+
+These notes come from the stability and kick benches (``signoff sim
+signoff/romvane.toml stability|kick --corner C --samples 0``) on the extracted
+core, on copies of the tree that differ from it by the one change named.
+
+The extracted core oscillated near 180 GHz
+   With EN high and no carrier, a 2 fC kick into drv_out left a ring of 252
+   to 395 mV peak to peak 3 ns later at tt, slow_cold, fast_cold and fast_hot,
+   and mu from 1 to 300 GHz fell to -0.99 at tt (0.67 at fast_cold) near 180
+   GHz. The schematic core rang 1.3e-5 mV at tt. The driver's CB bases
+   returned through 1.6 pF and the 6 pH vb1 loop with no resistance in the
+   view, so above 50 GHz the base was inductive and the driver's collector
+   showed a negative resistance; the drawn capacitance at drv_out and the
+   14 pH line to st2_in closed the loop. The rows stopped at 60 GHz, the
+   crossings at 120 GHz, and every transient with EN high either carried the
+   carrier from the start or took steps too long to resolve 180 GHz. Since
+   the fix below, the bias-loop bench, which had crawled on the redrawn core,
+   finishes in a few minutes at every corner.
+
+   With resistance alone in the vb1 return, 0.3 ohm left mu at -0.92
+   (fast_cold) and -0.93 (fast_hot), and 0.6 ohm held it above 1 at tt,
+   slow_cold, fast_cold and fast_hot. The base runs' own metal is 1.2 ohm
+   for the two units at 125 C and about 0.7 ohm at -40 C, too near that edge.
+   The driver's CB caps now return through a drawn 4.1 ohm rppd (XRcb), and
+   the view carries the base runs as r_vb1 and r_vb2. mu then stays above 1
+   at every corner, lowest at the 300 GHz end of the sweep (1.006 at
+   fast_cold), also with r_vb1 at 0, loop_b1 at 0 or 20 pH, or l_line at
+   28 pH, and the kicked ring is 3.5e-5 mV or less.
+
+The output base runs in the vb2 return cost 0.27 dB in the view
+   With r_vb2 (0.24 ohm) in the vb2 return, pout at slow_hot on the
+   extracted core fell from 7.60 to 7.35 dBm and main from 7.33 to 7.06 dBm;
+   r_vb1 and XRcb moved neither. On the schematic the same 0.24 ohm in the
+   return gave 7.03 dBm, ten 2.4 ohm resistors at the CB bases 7.18 dBm,
+   and neither 7.17 dBm. Moving the trap's, the damper's, the shunt cap's or
+   the reservoir's return alone to ground did not bring it back (6.98 to
+   7.02 dBm), so the loss comes from the base node meeting the cascode bias
+   without the run in between. The view keeps r_vb2 in the return, where it
+   errs low.
+
 Targets of the plan that are not met
 ------------------------------------
 

@@ -23,9 +23,12 @@ one unit, dummy, reference, dummy, one unit), in the same row and orientation.
 
 Returns are kept apart as the core's ports are:
 
-- vb1 and vb2 are Metal5 planes under each stage's CB caps. The trap, the
+- The driver's two CB caps sit on a Metal5 plate of their own, which reaches
+  the vb1 strip through the damping resistor XRcb (rppd, 48 x 0.5 um) drawn
+  just above them. The strip has three pins.
+- vb2 is a Metal5 plane under the output stage's CB caps. The trap, the
   harmonic damper, the output shunt cap (XCop) and the CB base reservoir
-  return there too. Each plane has a pin beside every CB cap.
+  return there too. It has a pin beside every CB cap.
 - vs1 and vs2 are the plates of each stage's supply bank, with the stage's
   supply pin beside the vs pin at the cap nearest the stage. The local bypass
   at the collector coil's cold end (XCloc) returns with the output bank.
@@ -52,9 +55,10 @@ electromigration limits. Those are given for 11 years at 105 C and are
 derated to 125 C by Black's equation with n = 2 and an activation energy of
 0.9 eV, a factor of 0.50. The currents are the largest DC currents of each
 path at any corner under 0 dBm drive, from the design review's runs of the
-previous revision of the extracted core.
+previous revision of the extracted core; the two CB base runs carry a
+rounded-up base current.
 
-Figures from `python3 -m measure.paths` on the GDS of commit 5d70b53 (drawn
+Figures from `python3 -m measure.paths` on the GDS of commit d700308 (drawn
 layout):
 
 .. list-table::
@@ -95,13 +99,29 @@ layout):
      - 1.36 ohm
      - 3 ohm
      - 0.18
+   * - output CB bases to their caps
+     - 1 mA
+     - 0.240 ohm
+     - 0.4 ohm
+     - 0.24
+   * - driver CB bases to their caps
+     - 0.5 mA
+     - 1.20 ohm
+     - 1.5 ohm
+     - 0.60
 
 The resistances of the four paths that end at a port of the core (r_ve1,
 r_drv_out, r_ve2, r_out2) sit in the parameter list and in the top netlist
-beside their loops, so the simulated view holds them. The two base feeds end
-at cap plates inside the core and are not simulated; each CB unit's run from
-its base to its own bypass cap measures 2.4 ohm (the same solver, from a
-probe made while drawing).
+beside their loops, so the simulated view holds them. Each CB unit's run from
+its base to its own bypass cap (cb1_base, cb2_base; 2.4 ohm a unit) lies in
+series with that cap's return, so the view holds it as r_vb1 and r_vb2 in
+the vb returns. There r_vb2 also sits in series with the trap, the damper and
+the output shunt cap, and the base node meets the cascode bias without it. On
+the schematic at slow_hot, 0.24 ohm in the vb2 return gave 7.03 dBm in the
+pout bench, and ten 2.4 ohm resistors at the CB bases gave 7.18 dBm (7.17
+dBm with neither), so this view of the output base runs errs low. The two CE
+base feeds end at the DC blocks' plates inside the core and are not in the
+view; they lie in series with the bases and only add loss and damping.
 
 Loops
 -----
@@ -122,8 +142,9 @@ farthest device to its pin.
      - 11 um of ve2 strap to the farthest unit
      - 6 pH
    * - loop_b1
-     - 12 um of vb1 plane to the farthest CB cap
-     - 6 pH
+     - 20 um from the CB caps' centre up their plate and the damping
+       resistor to the vb1 strip
+     - 10 pH
    * - loop_b2
      - 7 um of vb2 plane to the farthest CB cap
      - 4 pH
