@@ -35,22 +35,21 @@ The crossings
    * - fast_cold_vsplit_down
      - fast_cold with VCC2 0.4 V below VCC1 (2.2 and 1.8 V)
      - pout
-   * - fast_cold_3dbm
-     - fast_cold at 3 dBm drive
+   * - fast_cold_3dbm, fast_hot_3dbm
+     - fast_cold or fast_hot at 3 dBm drive
      - pout
    * - fast_cold_loops_x2
-     - every ground and bypass loop and the bench's supply feed doubled, sweep to 120 GHz
+     - every ground and bypass loop and the bench's supply feed doubled, sweep to 300 GHz
      - sparam_wide
-   * - tt_120ghz, fast_cold_120ghz
-     - S-parameters to 120 GHz, with K, abs(delta) and the Edwards-Sinsky factor over 1 to 120 GHz
+   * - tt_300ghz, fast_cold_300ghz
+     - S-parameters to 300 GHz, with K, abs(delta) and the Edwards-Sinsky factor over 1 to 300 GHz
      - sparam_wide
 
 Results
 -------
 
 The figures below come from ``make crossings`` on the extracted core, at
-commit 6207640 of the circuit (the circuit of this revision), with no
-mismatch. Units: dB, dBm, V and mW.
+commit d700308 of the circuit, with no mismatch. Units: dB, dBm, V and mW.
 
 .. list-table::
    :header-rows: 1
@@ -61,50 +60,53 @@ mismatch. Units: dB, dBm, V and mW.
      - Missed
    * - slow_hot_bcs
      - PASS
-     - s21_db 17.32, s11_max_db -11.02, k_min 8.336, mu_min 1.048, pout_dbm 7.557, vce_peak_v 1.489, vce_settled_v 1.351, pdc_mw 63.01
+     - s21_db 17.62, s11_max_db -8.499, k_min 5.858, mu_min 1.09, pout_dbm 7.726, vce_peak_v 1.445, vce_settled_v 1.309, pdc_mw 63.06
      - none
    * - fast_cold_wcs
      - PASS
-     - s21_db 21.03, s11_max_db -8.321, k_min 6.974, mu_min 1.047, pout_dbm 12.77, vce_peak_v 2.214, vce_settled_v 2.11, pdc_mw 151.8
+     - s21_db 21.3, s11_max_db -10.96, k_min 4.093, mu_min 1.077, pout_dbm 12.33, vce_peak_v 2.144, vce_settled_v 2.102, pdc_mw 146.9
      - none
    * - fast_hot_1v8
      - PASS
-     - pout_dbm 10.63, vce_peak_v 2.027, vce_settled_v 1.559, pdc_mw 82.4
+     - pout_dbm 10.5, vce_peak_v 1.747, vce_settled_v 1.533, pdc_mw 81.62
      - none
    * - slow_cold_2v2
      - PASS
-     - pout_dbm 9.449, vce_peak_v 1.928, vce_settled_v 1.72, pdc_mw 89.51
+     - pout_dbm 9.247, vce_peak_v 1.918, vce_settled_v 1.71, pdc_mw 89.47
      - none
    * - slow_hot_vsplit_up
      - PASS
-     - pout_dbm 7.64, vce_peak_v 1.913, vce_settled_v 1.676, pdc_mw 74.42
+     - pout_dbm 7.528, vce_peak_v 1.88, vce_settled_v 1.675, pdc_mw 74.37
      - none
    * - fast_cold_vsplit_down
      - PASS
-     - pout_dbm 12.75, vce_peak_v 2.202, vce_settled_v 1.945, pdc_mw 117.8
+     - pout_dbm 12.49, vce_peak_v 1.895, vce_settled_v 1.754, pdc_mw 115.7
      - none
    * - fast_cold_3dbm
-     - FAIL
-     - pout_dbm 13.55, vce_peak_v 2.407, vce_settled_v 2.261, pdc_mw 163.9
-     - vce_peak_corners 2.407
+     - PASS
+     - pout_dbm 13.18, vce_peak_v 2.141, vce_settled_v 2.139, pdc_mw 164.3
+     - none
+   * - fast_hot_3dbm
+     - PASS
+     - pout_dbm 11.88, vce_peak_v 2.204, vce_settled_v 2.03, pdc_mw 124.4
+     - none
    * - fast_cold_loops_x2
      - PASS
-     - s21_db 15.3, s11_max_db -7.197, k_min 9.624, mu_min 1.004
+     - s21_db 20.02, s11_max_db -9.249, k_min 1.954, mu_min 1.005
      - none
-   * - tt_120ghz
+   * - tt_300ghz
      - PASS
-     - s21_db 20, s11_max_db -17.41, k_min 7.87, mu_min 1.007
+     - s21_db 20.15, s11_max_db -14.98, k_min 4.719, mu_min 1.007
      - none
-   * - fast_cold_120ghz
+   * - fast_cold_300ghz
      - PASS
-     - s21_db 18.3, s11_max_db -7.415, k_min 7.485, mu_min 1.009
+     - s21_db 19.24, s11_max_db -8.727, k_min 3.472, mu_min 1.006
      - none
 
-At 3 dBm and fast_cold the CB peak reaches 2.41 V for a few cycles as RF
-arrives, while the settled peak is 2.26 V; the output stack's current surges
-before its 3 kohm ballast lets the base settle. The loops doubled leave K at
-9.6 and S11 at -7.2 dB. Over 1 to 120 GHz the Edwards-Sinsky factor stays above
-1.004.
+Every crossing holds its rows. With every loop doubled K stays at 1.95 or
+more and S11 at -9.2 dB, and over 1 to 300 GHz the Edwards-Sinsky factor
+stays above 1.005, lowest at the 300 GHz end. The 3 dBm peaks are 2.14 V at
+fast_cold and 2.20 V at fast_hot.
 
 A crossing that misses a row stands in signoff/pending with its figure, as a
 key of the project's own.

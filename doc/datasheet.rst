@@ -675,8 +675,9 @@ The release run lists one open row and one open crossing.
   needs a wake without the dip under drive or a model form that holds the
   kick's end.
 - At 3 dBm of drive at fast_cold (a crossing, outside the locked corners)
-  the output CB peaks at 2.41 V for a few cycles as RF arrives (2.26 V
-  settled), over the 2.4 V of vce_peak.
+  the output CB peaked at 2.41 V for a few cycles as RF arrived in that run.
+  On the present core it peaks at 2.14 V, and every crossing holds its rows
+  (``make crossings`` at commit d700308, doc/corners.rst).
 
 The plan's own targets that are missed (S21 near 20 dB at tt against 14 to
 17 dB, 7.46 dBm settled at slow_hot against 8.3 dBm, and a wake to 10%
