@@ -21,9 +21,8 @@ IKICK 0 x1.drv_out PULSE(0 1m 0.1n 0.1p 0.1p 1.9p 1)
 
 X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 
-* A ring near 180 GHz needs steps of a fraction of a picosecond. At the
-* default reltol such steps let the settled bias creep; at these tolerances
-* the figures hold still as the step is halved.
+* A ring near 180 GHz needs steps of a fraction of a picosecond, and the
+* tolerances are tightened for steps this fine.
 .option reltol=1e-4 vntol=1e-7
 
 .control
