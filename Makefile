@@ -60,9 +60,10 @@ schematic:
 # CROSSINGS
 # Run once a revision, outside CI, each with the shortest bench that shows it.
 # benches/crossings.toml holds the corners with mixed passives and the 300 GHz
-# bench; the other crossings move one parameter of a locked corner.
+# bench for the doubled loops (the row mu_300ghz sweeps every corner to 300 GHz
+# in CI); the other crossings move one parameter of a locked corner.
 CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_1v8 slow_cold_2v2 slow_hot_vsplit_up fast_cold_vsplit_down \
-  fast_cold_3dbm fast_hot_3dbm fast_cold_loops_x2 tt_300ghz fast_cold_300ghz
+  fast_cold_3dbm fast_hot_3dbm fast_cold_loops_x2
 CROSSING_JOBS ?= 6
 
 crossing.slow_hot_bcs: BENCHES = sparam pout
@@ -90,12 +91,6 @@ crossing.fast_hot_3dbm: AT = --at pin_dbm=3
 crossing.fast_cold_loops_x2: BENCHES = sparam_wide
 crossing.fast_cold_loops_x2: CORNER = fast_cold
 crossing.fast_cold_loops_x2: AT = --at loop_scale=2 --at fstop=303e9
-crossing.tt_300ghz: BENCHES = sparam_wide
-crossing.tt_300ghz: CORNER = tt
-crossing.tt_300ghz: AT = --at fstop=303e9
-crossing.fast_cold_300ghz: BENCHES = sparam_wide
-crossing.fast_cold_300ghz: CORNER = fast_cold
-crossing.fast_cold_300ghz: AT = --at fstop=303e9
 
 # One line a crossing: PASS, FAIL with the rows it misses, or ERROR with the
 # failed run. Stretch rows gate nothing and are left out.

@@ -28,15 +28,15 @@ X1 rfin rfout vcc1 vcc2 vddl en iref1 iref2 0 romvane_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1.drv_out) v(rfout)
+save v(x1.drv_out)
 tran 0.2p 4n 0 0.2p
-* The ring's peak-to-peak swing from 3 ns after the kick to the end
+* The ring's peak-to-peak swing from 3 ns after the kick to the end, and the
+* kick's own swing in its first 0.5 ns beside it
 meas tran ring_pp pp v(x1.drv_out) from=3.1n to=4n
 meas tran kick_pp pp v(x1.drv_out) from=0.1n to=0.6n
 let ring_mv = ring_pp * 1000
 let kick_mv = kick_pp * 1000
 echo "ring_mv = $&ring_mv"
 echo "kick_mv = $&kick_mv"
-wrdata kick.dat v(x1.drv_out) v(rfout)
 .endc
 .end

@@ -41,9 +41,6 @@ The crossings
    * - fast_cold_loops_x2
      - every ground and bypass loop and the bench's supply feed doubled, sweep to 300 GHz
      - sparam_wide
-   * - tt_300ghz, fast_cold_300ghz
-     - S-parameters to 300 GHz, with K, abs(delta) and the Edwards-Sinsky factor over 1 to 300 GHz
-     - sparam_wide
 
 Results
 -------
@@ -94,18 +91,11 @@ commit d700308 of the circuit, with no mismatch. Units: dB, dBm, V and mW.
      - PASS
      - s21_db 20.02, s11_max_db -9.249, k_min 1.954, mu_min 1.005
      - none
-   * - tt_300ghz
-     - PASS
-     - s21_db 20.15, s11_max_db -14.98, k_min 4.719, mu_min 1.007
-     - none
-   * - fast_cold_300ghz
-     - PASS
-     - s21_db 19.24, s11_max_db -8.727, k_min 3.472, mu_min 1.006
-     - none
 
 Every crossing holds its rows. With every loop doubled K stays at 1.95 or
 more and S11 at -9.2 dB, and over 1 to 300 GHz the Edwards-Sinsky factor
-stays above 1.005, lowest at the 300 GHz end. The 3 dBm peaks are 2.14 V at
+stays above 1.005, lowest at the 300 GHz end. The locked corners are swept
+to 300 GHz by the row mu_300ghz in CI. The 3 dBm peaks are 2.14 V at
 fast_cold and 2.20 V at fast_hot.
 
 A crossing that misses a row stands in signoff/pending with its figure, as a

@@ -247,10 +247,10 @@ and the sequencer.
      - low
      - Nothing above 60 GHz was simulated, and the stability factor was thin
        at the band edge.
-     - S-parameters to 120 GHz with K and the Edwards-Sinsky factor run with
-       the crossings.
-     - make crossings
-     - outside CI
+     - The Edwards-Sinsky factor from 1 to 300 GHz at every corner, and the
+       doubled-loop crossing swept as far.
+     - mu_300ghz row, make crossings
+     - now
    * - R25
      - low
      - The two-unit reference fault was caught only by main at slow_hot.
@@ -337,9 +337,8 @@ work.
        120 um away (about 20 pH).
      - vb planes under the CB caps with a pin beside every cap; every loop of
        the parameter list comes from the drawn return (doc/layout.rst).
-     - rollett_k and delta rows; the 120 GHz and doubled-loop crossings were
-       not rerun
-     - partly
+     - rollett_k, delta and mu_300ghz rows, the doubled-loop crossing
+     - now
    * - R33
      - high
      - The output shunt cap returned through a ptap and the substrate only.
