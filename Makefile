@@ -130,9 +130,10 @@ crossing.%:
 powerup:
 	signoff sim benches/powerup.toml powerup --corner fast_hot --samples 0 --out build/powerup
 
-# The results tables of README.md and doc/corners.rst, from the runs in build/
+# The results tables of README.md and doc/datasheet.rst, from the runs in build/
 results:
 	$(PYTHON) doc/results.py
+	$(PYTHON) doc/results.py --datasheet
 
 # The plots in doc/, from the tt records of the sign-off runs (needs matplotlib)
 plots:

@@ -1,7 +1,7 @@
 .subckt stage_output in bias cb out trap htap otap rfout feed vce_gnd byp_gnd sup_gnd vss
 
 * INTER-STAGE NETWORK
-XCis in bias cap_cmim w=37u l=37u                    $ 2 pF series arm: with the 290 pH shunt coil it gives the driver the conjugate of the CE bases
+XCis in bias cap_cmim w=37u l=37u                    $ 2 pF series arm: with the 180 pH shunt coil it gives the driver the conjugate of the CE bases
 
 * CE ARRAY
 XQce1 mid bias vce_gnd vss npn13G2 Nx=4     $ 10 x Nx=4: 26 mA at 0.65 mA per emitter, near peak fT

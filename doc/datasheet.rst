@@ -1,11 +1,6 @@
 Romvane 24 GHz power amplifier macro
 ====================================
 
-The figures and tables of this datasheet come from the release run at
-commit a5210e9, before the output network, the inter-stage coil and the
-core's drawing were changed; doc/layout.rst and doc/failures.rst give the
-figures of the present revision until the datasheet is made again.
-
 Romvane is a two-stage class-A power amplifier macro on IHP SG13G2 for the
 transmit path of a pulsed short-range automotive radar. It delivers at least
 7 dBm into 50 ohm for 0 dBm of drive at 24 GHz, at every corner, and its bias
@@ -16,7 +11,7 @@ them with no 50 ohm node in between. A small digital sequencer raises EN
 ahead of every transmit pulse.
 
 The core (both stacks, their bias, the enable logic and every cap_cmim and
-rppd of the matching networks) is drawn as one cell of 527 x 408 um and passes
+rppd of the matching networks) is drawn as one cell of 534 x 404 um and passes
 the kit's DRC and LVS. The lumped lines (coils with a Q of 15 at 24 GHz) and
 the ground and bypass loops lie outside the drawn core. Every figure below
 names its view: the extracted core (the drawn core's extracted netlist with
@@ -103,6 +98,9 @@ Operating conditions
    * - Supply feed
      - 0.5 nH and 0.2 ohm
      - the macro holds its own RF ground behind it
+   * - EN low after power-up
+     - at least 16 us
+     - the keepers charge the cascode bases (Only the CE bases switch)
 
 The reference currents come from a generator on the chip's 3.3 V rail that
 the system switches with the same EN. With EN low nothing flows into IREF1 or
@@ -117,12 +115,12 @@ Results
 -------
 
 Every figure in this section comes from one run, ``signoff run
-signoff/romvane.toml --release`` at commit a5210e9, on the extracted core
-(the drawn core's extracted netlist with the lumped network around it), and
-was printed by ``doc/results.py --datasheet`` from that run's table. The
-wake bench's step limit was raised from 20 to 100 ps after that run, and the
-bench then gave the same figures within 5 ps at tt, slow_cold and fast_hot.
-The model rows compare the model with the extracted core at each corner.
+signoff/romvane.toml`` as ``make test`` runs it in CI, on a clean clone at
+commit 0352bc4, on the extracted core (the drawn core's extracted netlist
+with the lumped network around it), unless a figure names another run. The
+tables were printed by ``doc/results.py --datasheet`` from that run's
+records. The model rows compare the model with the extracted core at each
+corner.
 
 Each row at each corner:
 
@@ -140,131 +138,147 @@ Each row at each corner:
    * - main
      - pulse output, 20 ns after EN
      - dBm
-     - 9.887
-     - 8.618
-     - 7.357
-     - 12.35
-     - 11.29
+     - 9.503
+     - 8.286
+     - 7.064
+     - 12.1
+     - 10.94
    * - pout_corners
      - settled output, 0 dBm drive
      - dBm
-     - 10.11
-     - 9.469
-     - 7.463
-     - 12.89
-     - 11.41
+     - 9.793
+     - 9.251
+     - 7.345
+     - 12.61
+     - 11.13
    * - s21_corners
      - S21 at 24 GHz
      - dB
-     - 20
-     - 19.29
-     - 18.31
-     - 18.3
-     - 19.78
+     - 20.15
+     - 19.47
+     - 18.17
+     - 19.24
+     - 20.18
    * - s11
      - highest S11, 23 to 25 GHz
      - dB
-     - -17.41
-     - -16.66
-     - -8.626
-     - -7.415
-     - -18.19
+     - -14.98
+     - -16.27
+     - -6.912
+     - -8.728
+     - -13.2
    * - rollett_k
      - lowest K, 1 to 60 GHz
      - 
-     - 7.87
-     - 8.596
-     - 9.611
-     - 7.485
-     - 7.462
+     - 4.719
+     - 5.199
+     - 7.276
+     - 3.472
+     - 4.513
    * - delta
      - highest abs(delta), 1 to 60 GHz
      - 
-     - 0.8889
-     - 0.877
-     - 0.8468
-     - 0.9207
-     - 0.9004
+     - 0.8787
+     - 0.8655
+     - 0.8369
+     - 0.9111
+     - 0.8914
    * - vce_peak_corners
      - peak Vce of any HBT
      - V
-     - 2.026
-     - 1.815
-     - 1.613
-     - 2.271
-     - 2.201
+     - 1.853
+     - 1.66
+     - 1.467
+     - 2.076
+     - 2.137
    * - collector_harmonics
      - output collector, 60 to 150 GHz
      - ohm
-     - 18.19
-     - 17.22
-     - 15.74
-     - 21.41
-     - 22.17
+     - 10.63
+     - 10.22
+     - 9.572
+     - 13.02
+     - 12.61
    * - s21_out_of_band
      - S21 outside 20 to 28 GHz less in-band
      - dB
-     - -3.363
-     - -2.996
-     - -1.724
-     - -0.612
-     - -2.28
+     - -1.955
+     - -2.462
+     - -1.336
+     - 0.2391
+     - -1.544
+   * - mu_300ghz
+     - lowest mu, 1 to 300 GHz
+     - 
+     - 1.007
+     - 1.007
+     - 1.008
+     - 1.006
+     - 1.006
+   * - kick_ring
+     - ring 3 ns after a 2 fC kick
+     - mV
+     - 1.411e-05
+     - 6.728e-06
+     - 1.299e-05
+     - 1.635e-05
+     - 3.479e-05
    * - wake_corners
      - output stack wake to 10%
      - ns
-     - 11.71
-     - 15.9
-     - 15.64
-     - 2.919
-     - 9.509
+     - 12.96
+     - 17.21
+     - 16.65
+     - 3.03
+     - 10.62
    * - wake_driver
      - driver wake to 10%
      - ns
-     - 2.745
-     - 3.451
-     - 4.094
-     - 1.924
-     - 2.282
+     - 2.818
+     - 3.558
+     - 18.79
+     - 1.957
+     - 2.339
    * - wake_gap
      - error 20 ns after a 5 or 10 ns gap
      - %
-     - 1.935
-     - 4.58
-     - 4.006
-     - 0.5423
-     - 0.785
+     - 4.856
+     - 8.339
+     - 8.858
+     - 2.335
+     - 2.869
    * - bias_loop
      - bias-loop overshoot
      - %
-     - 0.7896
-     - 7.499
-     - 6.653
-     - 1.642
-     - 5.144
+     - 0.3926
+     - 10.78
+     - 7.224
+     - 0.5846
+     - 2.917
    * - istack_output
      - output stack current
      - mA
-     - 24.48
-     - 24.39
-     - 25.01
-     - 23.39
-     - 25.8
+     - 24.31
+     - 24.23
+     - 24.95
+     - 23.01
+     - 25.6
    * - model_gain
      - model S21 error
      - dB
-     - 0.1062
-     - 0.1234
-     - 0.1584
-     - 0.002247
-     - 0.09232
+     - 0.05484
+     - 0.0629
+     - 0.08897
+     - 0.04072
+     - 0.05433
    * - model_envelope
      - model wake envelope error
      - dB
-     - 4.478
-     - 4.828
-     - 3.475
-     - 4.502
-     - 4.17
+     - 4.118
+     - 4.786
+     - 3.799
+     - 4.072
+     - 3.595
 
 The mismatch run, 12 fixed seeds at tt:
 
@@ -278,33 +292,33 @@ The mismatch run, 12 fixed seeds at tt:
      - Samples
    * - s21
      - dB
-     - 19.56
-     - 20.6
+     - 19.8
+     - 20.46
      - 12
    * - pout
      - dBm
-     - 9.82
-     - 10.43
+     - 9.525
+     - 9.934
      - 12
    * - vce_peak
      - V
-     - 1.988
-     - 2.052
+     - 1.808
+     - 1.875
      - 12
    * - wake
      - ns
-     - 10.91
-     - 12.6
+     - 12.1
+     - 13.82
      - 12
    * - pdc
      - mW
-     - 64.2
-     - 70.01
+     - 63.98
+     - 68.5
      - 12
    * - pdc_drive
      - mW
-     - 82.3
-     - 88.17
+     - 81.99
+     - 86.43
      - 12
 
 The other figures of that run:
@@ -316,22 +330,24 @@ The other figures of that run:
      - Value
      - View
    * - Output in the pulse of the co-simulated sequencer (cosim_pulse)
-     - 11.08 dBm at tt, EN 25.0 ns ahead of the pulse
+     - 10.71 dBm at tt, EN 25 ns ahead of the pulse; the 50 ns pulse droops
+       2.25 dB from its first to its last 50 cycles
      - extracted core, sequencer RTL in Icarus
    * - DC power, no drive (pdc, tt, worst seed)
-     - 70.0 mW
+     - 68.5 mW
      - extracted core
    * - DC power at 0 dBm (pdc_drive, tt, worst seed)
-     - 88.2 mW
+     - 86.4 mW
      - extracted core
    * - Standby current (standby, fast_hot)
-     - 3.07 uA
+     - 3.08 uA
      - extracted core
-   * - Peak PAE over 0, 2 and 4 dBm (pae_stretch, tt)
-     - 11.4%, under the 12% stretch goal
+   * - Peak PAE over 0, 2 and 4 dBm (pae_stretch, tt), from ``make pae`` at
+       commit 0352bc4, since CI does not run the pae bench
+     - 10.5%, under the 12% stretch goal
      - extracted core
    * - Highest S11 from 23 to 25 GHz at tt (s11_stretch)
-     - -17.4 dB
+     - -15.0 dB
      - extracted core
    * - Sequencer bench failures and unknown outputs after reset
      - 0 and 0
@@ -340,12 +356,16 @@ The other figures of that run:
      - 0, 0.520 ns, 0.101 ns
      - routed layout, stock OpenROAD flow
 
-The drawn core measures 527 x 408 um (215,300 um2), passes DRC and LVS
-(``signoff run signoff/romvane_core.toml``), and its inter-stage mismatch
-loss on the extracted nets stays under 2 dB at every corner.
+The drawn core measures 534 x 404 um (215,990 um2), passes DRC and LVS
+(``signoff run signoff/romvane_core.toml`` in the same CI run), and its
+inter-stage mismatch loss on the extracted nets is 0.17 dB at tt and
+1.73 dB at fast_cold, its largest, against a bound of 2 dB.
 
-Every row is met except model_envelope, which stands on the pending list
-(see the model below). pae_stretch is a stretch goal and gates nothing.
+Every row is met except two that stand on the pending list:
+model_envelope (see the model below) and s21_out_of_band, where S21 near
+27 GHz stands 0.24 dB above the in-band S21 at fast_cold, because the
+redrawn supply banks damp the supply feed's resonance less. pae_stretch is
+a stretch goal and gates nothing.
 
 Design
 ------
@@ -362,21 +382,22 @@ own gain does. A 40 pH emitter coil and an 80 pH series coil at RFIN bring
 the input to 50 ohm.
 
 The output stage has ten CE units of four emitters under ten CB units, at
-about 24.5 mA, near the peak-fT density of 0.6 mA an emitter. A 46 pH coil
+about 24.3 mA, near the peak-fT density of 0.6 mA an emitter. An 80 pH coil
 to VCC2 resonates its collector, and a 180 pH series coil with a 100 fF
 shunt cap_cmim forms the load line of about 24 ohm at the collector.
 
-The inter-stage network is a 290 pH coil from the driver's collector to VCC1
+The inter-stage network is a 180 pH coil from the driver's collector to VCC1
 and a 2 pF cap_cmim in series into the output array's CE bases. It turns the
 output stage's input into the conjugate of the driver's output impedance at
 24 GHz, so the driver hands over its available power. On the extracted core
-at tt the driver shows 12.75 + j29.4 ohm and the network 11.73 - j33.2 ohm,
-a mismatch loss of 0.11 dB, and 99.1% of the power that enters the network
-reaches the series cap and the output stage (the interstage bench, extracted
-core, at the circuit of this revision). The derivation is in the note on the
-inter-stage conjugate match. The match is made on the extracted core because
-the drawn wiring adds capacitance at the output bases, and the schematic
-reads 1.58 dB there with the same coils.
+at tt the driver shows 6.93 + j22.0 ohm and the network 8.67 - j24.6 ohm,
+a mismatch loss of 0.17 dB, and 98.8% of the power that enters the network
+reaches the series cap and the output stage (the interstage bench of
+signoff/romvane_core.toml in the same CI run). The derivation is in the
+note on the inter-stage conjugate match. The match is made on the extracted
+core because the drawn wiring adds capacitance at the output bases, and the
+schematic reads 2.80 dB there with the same coils (``make schematic`` at
+commit 0352bc4).
 
 The collector above the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,14 +414,23 @@ saturation, in two ways.
   replica cancels the CB's Vbe, so the CB's DC Vce follows neither supply
   nor temperature. The CE takes the rest of the supply, and the split keeps
   the CE's base-collector junction at zero or reverse bias at slow_hot.
-- The collector sees a low impedance at every harmonic. A 60 pH coil with
-  183 fF shorts 48 GHz, and a damper branch of 20 pH, 123 fF and 6 ohm holds
+- The collector sees a low impedance at every harmonic. A 300 pH coil with
+  37 fF shorts 48 GHz, and a damper branch of 20 pH, 123 fF and 6 ohm holds
   the collector under 30 ohm from 60 to 150 GHz at every corner (the row
   collector_harmonics), where the trap alone let the collector capacitance
   resonate near 97 GHz.
 
 The peak is read on every HBT in the output power run, and the CB's trough
-is printed beside it.
+is printed beside it. That run applies the carrier to an amplifier that is
+already on. As EN rises, the driver mirror's beta-helper follower
+(collector fc, emitter fe) briefly exceeds 2.4 V at the fast corners, with
+or without the carrier, as fe is pulled below ground about 0.4 ns after EN.
+In the pulse deck on the extracted core, with the followers' nodes saved
+(outside CI, at commit 0352bc4), it peaks at 2.46 V (fast_cold) and 2.45 V
+(fast_hot) with no carrier, and at 2.53 and 2.52 V with 0 dBm present. The
+output mirror's follower peaks at 2.40 and 2.39 V with no carrier and 2.44
+and 2.42 V with the carrier. Applying the carrier after the bias has woken
+therefore does not keep every HBT under 2.4 V.
 
 The CB bases on cap_cmim
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -423,7 +453,15 @@ Only the CE bases switch
 The cascode bases stay biased while the macro is disabled. Keeper dividers
 of about 3 uA hold cb1 and cb2 near their enabled level in standby, and a
 stiff feed of about 1 mA takes over when EN rises, so the CB base moves by
-less than 50 mV at wake and its capacitors need no recharge. Only the CE
+less than 50 mV at wake and its capacitors need no recharge. The wake row
+holds once standby has settled. After power-up, EN stays low for 16 us,
+while the keepers bring the cascode bases to their standby level. With the
+three supplies brought up in 10 ns and EN low, cb2 comes within 50 mV of its
+standby level after 15.9 us at slow_cold, and an EN raised at 2 us wakes
+the output stack in 25.3 ns there, against 16.9 ns at 16 us (the powerup
+deck with VCC1 and VDDL ramped beside VCC2, extracted core, outside CI, at
+commit 0352bc4). On the schematic the other four corners settle within
+11 us. Only the CE
 bases switch, through their beta-helper mirrors: the reference HBT's base is
 fed through N Rb and the CE bases through Rb from the same follower, so the
 two ballast drops cancel and the current does not follow beta. For a few ns
@@ -489,72 +527,72 @@ the same run (model against extracted core):
      - AM-PM at 0 dBm
      - Wake error
    * - tt
-     - 20.11 dB
-     - 20.00 dB
-     - 0.11 dB
-     - -148.5 dBm/Hz
-     - 5.4 dB
-     - 19.9 dB
-     - 13.5 dBm
-     - -38 deg
-     - 4.48 dB
+     - 20.20 dB
+     - 20.15 dB
+     - 0.05 dB
+     - -148.0 dBm/Hz
+     - 5.8 dB
+     - 20.2 dB
+     - 13.0 dBm
+     - -39 deg
+     - 4.12 dB
    * - slow_cold
-     - 19.42 dB
-     - 19.29 dB
-     - 0.12 dB
-     - -149.7 dBm/Hz
-     - 5.3 dB
-     - 19.1 dB
-     - 12.3 dBm
+     - 19.54 dB
+     - 19.47 dB
+     - 0.06 dB
+     - -149.1 dBm/Hz
+     - 5.6 dB
+     - 19.4 dB
+     - 12.1 dBm
      - -28 deg
-     - 4.83 dB
+     - 4.79 dB
    * - slow_hot
-     - 18.47 dB
-     - 18.31 dB
-     - 0.16 dB
-     - -149.0 dBm/Hz
-     - 6.3 dB
-     - 18.1 dB
-     - 11.3 dBm
-     - -19 deg
-     - 3.48 dB
-   * - fast_cold
-     - 18.30 dB
-     - 18.30 dB
-     - 0.00 dB
-     - -151.0 dBm/Hz
-     - 4.9 dB
-     - 18.0 dB
-     - 14.4 dBm
-     - -52 deg
-     - 4.50 dB
-   * - fast_hot
-     - 19.87 dB
-     - 19.78 dB
+     - 18.26 dB
+     - 18.17 dB
      - 0.09 dB
-     - -147.9 dBm/Hz
-     - 5.9 dB
-     - 19.7 dB
-     - 14.8 dBm
+     - -148.7 dBm/Hz
+     - 6.8 dB
+     - 18.0 dB
+     - 10.9 dBm
+     - -21 deg
+     - 3.80 dB
+   * - fast_cold
+     - 19.20 dB
+     - 19.24 dB
+     - 0.04 dB
+     - -149.8 dBm/Hz
+     - 5.2 dB
+     - 19.1 dB
+     - 14.1 dBm
+     - -51 deg
+     - 4.07 dB
+   * - fast_hot
+     - 20.24 dB
+     - 20.18 dB
+     - 0.05 dB
+     - -147.2 dBm/Hz
+     - 6.2 dB
+     - 20.4 dB
+     - 14.3 dBm
      - -53 deg
-     - 4.17 dB
+     - 3.59 dB
 
 The noise floor is the output noise density into 50 ohm with a 50 ohm
 source at the corner's temperature, and the noise figure refers the source
-to 290 K. Poly resistors give 13 to 23% of the output noise. The fit of each
+to 290 K. Poly resistors give 12 to 21% of the output noise. The fit of each
 stage misses its simulated admittance by under 0.001% of its largest entry,
 and scikit-rf's join of the simulated stages agrees with the model within
-0.001 dB. The model's K stays above 7.6 and its abs(delta) under 0.49 from
+0.001 dB. The model's K stays above 3.3 and its abs(delta) under 0.49 from
 14 to 34 GHz.
 
 The gain model meets its row (model_gain, at most 0.5 dB) at every corner.
 The wake model does not (model_envelope, at most 1 dB). Under 0 dBm of drive
-the output reaches its full level about 3 ns after EN, dips by 3.5 to 4 dB
+the output reaches its full level about 3 ns after EN, dips by 1.4 to 4.4 dB
 when the one-shot releases the ballasts, and climbs back by 20 ns, because
 the driver's bias is pumped down by its rectified base current and recovers
-through its 20 kohm ballast. A two-time-constant envelope rises
+through its 15 kohm ballast. A two-time-constant envelope rises
 monotonically and cannot follow the dip, and the Rapp curve, fitted to a
-6 ns drive ramp, settles about 2.5 dB above the output held at 0 dBm
+6 ns drive ramp, settles 1.1 to 3.4 dB above the output held at 0 dBm
 (the note on design failures records the attempts). In the radar's own
 timing the carrier arrives 25 ns after EN, when the bias has woken without
 drive, so the main row and the co-simulated pulse read the settled output.
@@ -562,8 +600,7 @@ drive, so the main row and the co-simulated pulse read the settled output.
 ``make compression`` and ``make pulsetrain`` evaluate the model outside CI.
 Their records (doc/records/compression.csv and pulsetrain.csv, with the
 plots doc/compression.png and doc/pulsetrain.png) name the run and the
-design commit they came from: 512db4a-dirty, the circuit of this revision with
-the model's own files not yet committed.
+design commit they came from, 0352bc4.
 
 Sequencer
 ---------
@@ -623,7 +660,8 @@ half-woken, and pa_en is never low for fewer than 8 cycles, after a reset
 too. A lead below 5 counts as 5. The settings are taken when a train starts.
 A train whose period is shorter than its lead and width, or whose width is
 zero, is not started. When run falls, the window that has opened runs its
-pulse and tail to the end and no new one opens.
+pulse and tail to the end. In a train whose gaps are filled, run is read as
+each window closes, so a fall after that lets one more window open.
 
 The self-checking bench compares the RTL cycle by cycle with a reference
 model built from a list of windows, and checks directly that pa_en is high
@@ -643,8 +681,9 @@ Curves
 ------
 
 The plots are drawn by doc/plots.py (``make plots``) from the records of
-the release run above, on the extracted core, and by doc/layout_png.py
-(``make layout-png``) from the drawn GDS.
+the CI run above, with the pae bench's records from ``make pae`` at the same
+commit, on the extracted core, and by doc/layout_png.py (``make
+layout-png``) from the drawn GDS.
 
 .. image:: sparam.png
 
@@ -664,22 +703,27 @@ fast_hot, against the model's two-time-constant envelope.
 
 .. image:: layout.png
 
-The drawn core, 527 x 408 um.
+The drawn core, 534 x 404 um.
 
 Open items
 ----------
 
-The release run lists one open row and one open crossing.
+The CI run lists two open rows, and one condition stands outside the rows.
 
-- model_envelope: 3.48 to 4.83 dB against 1 dB (worst at slow_cold). It
+- model_envelope: 3.59 to 4.79 dB against 1 dB (worst at slow_cold). It
   needs a wake without the dip under drive or a model form that holds the
   kick's end.
-- At 3 dBm of drive at fast_cold (a crossing, outside the locked corners)
-  the output CB peaked at 2.41 V for a few cycles as RF arrived in that run.
-  On the present core it peaks at 2.14 V, and every crossing holds its rows
-  (``make crossings`` at commit d700308, doc/corners.rst).
+- s21_out_of_band: +0.24 dB at fast_cold against 0 dB. The feed damper is
+  to be retuned for the redrawn supply banks.
+- As EN rises, the driver mirror's follower briefly exceeds 2.4 V of Vce
+  at the fast corners, with or without the carrier (see The collector
+  above the supply).
 
-The plan's own targets that are missed (S21 near 20 dB at tt against 14 to
-17 dB, 7.46 dBm settled at slow_hot against 8.3 dBm, and a wake to 10%
-within 16 ns against 15 ns to 3%) are listed in the README with their rows,
-which are met.
+Every crossing of the corners holds its rows, and at 3 dBm of drive the
+output CB peaks at 2.14 V at fast_cold (``make crossings`` at commit
+d700308, doc/corners.rst).
+
+The plan's own targets that are missed (S21 of 20.2 dB at tt against 14
+to 17 dB, 7.35 dBm settled at slow_hot against 8.3 dBm, and a wake to 10%
+in 16.6 to 17.2 ns at the slow corners against 15 ns to 3%) are listed in
+the README with their rows, which are met.

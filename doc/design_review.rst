@@ -496,3 +496,11 @@ work.
      - A 4.1 ohm rppd in that return; the base runs in the view.
      - mu_300ghz, kick_ring
      - now
+   * - R53
+     - medium
+     - As EN rises at the fast corners, the driver mirror's beta-helper
+       follower reaches 2.45 to 2.53 V of Vce for up to 0.26 ns, with or
+       without the carrier.
+     - Not fixed; the datasheet states it.
+     - no row
+     - not done

@@ -14,8 +14,8 @@ The driver is a cascode of eight emitters with shunt feedback: an rsil of about 
 0.6 pF block from its collector to its CE bases. The feedback, not a
 resistor to the supply, gives the driver its output resistance, so the
 power that leaves the driver is not burned on its own side. The collector
-(net drv_out) also sees the 290 pH coil to VCC1, which feeds the stack and
-forms the shunt arm. The inter-stage line (0.1 ohm and 5 pH in the parameter list cells/romvane_values.sp, 10 um between the pins)
+(net drv_out) also sees the 180 pH coil to VCC1, which feeds the stack and
+forms the shunt arm. The inter-stage line (0.1 ohm and 14 pH in the parameter list cells/romvane_values.sp, 27 um between the pins)
 leads to a 2 pF cap_cmim in series (in stage_output) and to the CE bases of
 the output array, whose only other load is the 3 kohm ballast.
 
@@ -40,8 +40,8 @@ Zn = conj(Zd) at the carrier:
    \mathrm{Im}\,Z_n = -\mathrm{Im}\,Z_d
 
 The feedback places the driver's parallel output resistance near 80 ohm, and
-the coil detunes it so that the series part of Zd falls to the 12 ohm of
-Z_b on the extracted core. The coil and the series capacitor then share the reactance. The
+the coil detunes it so that the series part of Zd falls to about 7 ohm,
+near the 9 ohm of Z_n, on the extracted core. The coil and the series capacitor then share the reactance. The
 mismatch loss between the two sides is
 
 .. math::
@@ -64,10 +64,9 @@ Figures at 24 GHz
 The interstage bench opens the amplifier where the line leaves the driver's
 collector, drives a test current into each side in turn with RFIN and RFOUT
 in 50 ohm, and reads the impedance there. measure.interstage interpolates to
-24 GHz. The figures come from the interstage bench at tt, run with
-``signoff sim signoff/romvane.toml interstage --corner tt --samples 0``,
-on the schematic (``make schematic``) and on the extracted core, at the
-circuit of this revision. The coils outside the core are tuned to the
+24 GHz. The figures come from the interstage bench at tt at commit 0352bc4:
+on the schematic from ``make schematic``, and on the extracted core from
+``signoff run signoff/romvane_core.toml`` in the clean-clone CI run. The coils outside the core are tuned to the
 extracted core, whose wiring adds capacitance at the output stage's bases, so
 the schematic reads a larger mismatch:
 
@@ -78,20 +77,20 @@ the schematic reads a larger mismatch:
      - Schematic
      - Extracted core
    * - Zd, driver output
-     - 13.01 + j25.3 ohm
-     - 12.75 + j29.4 ohm
+     - 7.49 + j19.0 ohm
+     - 6.93 + j22.0 ohm
    * - Zn, network input
-     - 26.83 - j45.8 ohm
-     - 11.73 - j33.2 ohm
+     - 24.07 - j38.4 ohm
+     - 8.67 - j24.6 ohm
    * - Mismatch loss
-     - 1.58 dB
-     - 0.11 dB
+     - 2.80 dB
+     - 0.17 dB
    * - Share taken by the line resistor
      - 0.4%
-     - 0.9%
+     - 1.2%
    * - Share reaching the series cap and the output stage
      - 99.6%
-     - 99.1%
+     - 98.8%
 
 The first circuit matched into a 7 ohm shunt at the output bases, which took
 86% of the network's power, and its driver burned as much again in a 100 ohm

@@ -1,9 +1,8 @@
-"""Prints the results tables of README.md and doc/corners.rst from the runs in build/.
+"""Prints the results tables of README.md and doc/datasheet.rst from the runs in build/.
 
-Sources: the sign-off run of signoff/romvane.toml (build/signoff/romvane/spec/values.csv,
-extracted core), `make schematic` (build/schematic/, schematic) and `make crossings`
-(build/crossings/, extracted core). Run by `make results`; the tables are pasted by hand.
-With --datasheet it prints the corner and mismatch tables of doc/datasheet.rst instead.
+Sources: the sign-off run of signoff/romvane.toml (build/signoff/romvane/spec/, extracted core)
+and `make schematic` (build/schematic/, schematic). Run by `make results`; the tables are pasted
+by hand. With --datasheet it prints the corner, mismatch and model tables of doc/datasheet.rst.
 """
 import csv
 import re
@@ -21,7 +20,9 @@ def signoff_rows(path):
     with open(path) as handle:
         for record in csv.DictReader(handle):
             try:
-                rows[record["row"]].append((record["where"], float(record["value"])))
+                # a row's own parameters (fstop=...) follow its corner in where
+                where = re.sub(r" \w+=\S+", "", record["where"])
+                rows[record["row"]].append((where, float(record["value"])))
             except ValueError:
                 continue
     return rows
@@ -38,6 +39,28 @@ def schematic_figures(folder):
     return figures
 
 
+# The view of each sign-off figure, by bench; every other bench simulates the
+# extracted core.
+VIEWS = {
+    "model": "model against extracted core",
+    "envelope": "model against extracted core",
+    "sequencer": "RTL in Icarus",
+    "flow": "routed layout (OpenROAD)",
+    "cosim": "extracted core with the RTL in Icarus",
+}
+
+
+def pending_rows(path="signoff/pending"):
+    """Row names that signoff/pending holds for the romvane configuration."""
+    found = re.findall(r"^romvane:spec:(\w+)", Path(path).read_text(), re.M)
+    return set(found)
+
+
+def misses(value, bounds, fields):
+    """True where the value lies outside one of its bounds."""
+    return any(value < float(fields["min"]) if b == "min" else value > float(fields["max"]) for b in bounds)
+
+
 def worst(values, bound):
     """The value nearest to failing a min or a max bound."""
     pick = min if bound == "min" else max
@@ -49,8 +72,9 @@ def main(signoff_csv, schematic_folder, *configs):
     specs = re.findall(r'\[\[spec\]\]\n(.*?)(?=\n\[\[|\n# [A-Z]|\Z)', text, re.S)
     rows = signoff_rows(signoff_csv)
     schematic = schematic_figures(schematic_folder)
-    print("| Row | Limit | Schematic, worst corner | Extracted core, worst |")
-    print("|---|---|---|---|")
+    pending = pending_rows()
+    print("| Row | Limit | Schematic, worst corner | Sign-off run, worst | View of the sign-off figure |")
+    print("|---|---|---|---|---|")
     for text in specs:
         fields = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', text, re.M))
         name, figure = fields["name"], fields.get("figure", "")
@@ -66,7 +90,12 @@ def main(signoff_csv, schematic_folder, *configs):
         for values in (found, rows.get(name, [])):
             picks = [worst(values, b) for b in bounds] if values else []
             cells.append(" to ".join(f"{value:.4g} ({where})" for where, value in picks) if picks else "not run")
-        print(f"| {name} | {limit.strip()} | {cells[0]} | {cells[1]} |")
+        run = rows.get(name, [])
+        if name.endswith("_stretch") and not run:
+            cells[1] = "not measured in CI; a stretch row gates nothing"
+        elif run and any(misses(worst(run, b)[1], bounds, fields) for b in bounds):
+            cells[1] += ", missed; " + ("on signoff/pending" if name in pending else "a stretch row gates nothing" if name.endswith("_stretch") else "not on signoff/pending")
+        print(f"| {name} | {limit.strip()} | {cells[0]} | {cells[1]} | {VIEWS.get(bench, 'extracted core')} |")
 
 
 
@@ -84,6 +113,8 @@ DATASHEET_ROWS = [
     ("vce_peak_corners", "peak Vce of any HBT", "V"),
     ("collector_harmonics", "output collector, 60 to 150 GHz", "ohm"),
     ("s21_out_of_band", "S21 outside 20 to 28 GHz less in-band", "dB"),
+    ("mu_300ghz", "lowest mu, 1 to 300 GHz", ""),
+    ("kick_ring", "ring 3 ns after a 2 fC kick", "mV"),
     ("wake_corners", "output stack wake to 10%", "ns"),
     ("wake_driver", "driver wake to 10%", "ns"),
     ("wake_gap", "error 20 ns after a 5 or 10 ns gap", "%"),
@@ -93,6 +124,38 @@ DATASHEET_ROWS = [
     ("model_envelope", "model wake envelope error", "dB"),
 ]
 MISMATCH_ROWS = [("s21", "dB"), ("pout", "dBm"), ("vce_peak", "V"), ("wake", "ns"), ("pdc", "mW"), ("pdc_drive", "mW")]
+
+
+# The model's figures at each corner, from the model and envelope benches:
+# (bench, figure, format).
+MODEL_COLUMNS = [
+    ("model", "model_s21_db", "{:.2f} dB"),
+    ("model", "transistor_s21_db", "{:.2f} dB"),
+    ("model", "gain_error_db", "{:.2f} dB"),
+    ("model", "noise_floor_dbm_hz", "{:.1f} dBm/Hz"),
+    ("model", "noise_figure_db", "{:.1f} dB"),
+    ("envelope", "gain_db", "{:.1f} dB"),
+    ("envelope", "psat_dbm", "{:.1f} dBm"),
+    ("envelope", "am_pm_deg", "{:.0f} deg"),
+    ("envelope", "envelope_error_db", "{:.2f} dB"),
+]
+MODEL_HEADINGS = ["Corner", "S21, model", "S21, extracted", "Gain error", "Noise floor", "Noise figure",
+                  "Rapp gain", "Psat", "AM-PM at 0 dBm", "Wake error"]
+
+
+def command_figures(path):
+    """{figure: value} from the 'name = value' lines of a command bench's log."""
+    return {k: float(v) for k, v in re.findall(r"^([a-z0-9_]+) = (-?[0-9.e+-]+)$", Path(path).read_text(), re.M)}
+
+
+def model_table(spec_folder):
+    print("\n.. list-table::\n   :header-rows: 1\n")
+    print("   * - " + "\n     - ".join(MODEL_HEADINGS))
+    for corner in CORNERS:
+        logs = {bench: command_figures(Path(spec_folder) / bench / corner / "command.log")
+                for bench in ("model", "envelope")}
+        cells = [form.format(logs[bench][figure]) for bench, figure, form in MODEL_COLUMNS]
+        print(f"   * - {corner}\n" + "".join(f"     - {cell}\n" for cell in cells), end="")
 
 
 def datasheet(signoff_csv):
@@ -110,6 +173,7 @@ def datasheet(signoff_csv):
         values = [value for where, value in rows.get(name, []) if "sample" in where]
         if values:
             print(f"   * - {name}\n     - {unit}\n     - {min(values):.4g}\n     - {max(values):.4g}\n     - {len(values)}")
+    model_table(Path(signoff_csv).parent)
 
 
 if __name__ == "__main__":

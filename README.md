@@ -50,67 +50,68 @@ RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil
 Every row is signed off by `signoff run signoff/romvane.toml` (run by `make
 test`), which simulates the netlist that `signoff extract` writes from
 build/gds/romvane_core.gds at the five corners, with the rows that have
-samples over 12 fixed seeds at tt. The sign-off column is the run `signoff run
-signoff/romvane.toml --release` at commit a5210e9, and the last column gives
+samples over 12 fixed seeds at tt. The sign-off column is that run as CI ran
+it, `.ci/run` on a clean clone at commit 0352bc4, and the last column gives
 the view each figure comes from. The schematic column comes from `make
-schematic` at commit 0c30a34, every bench at the five corners with no
-mismatch, on the same circuit (since then only comments changed in the cells, and the
-top netlist was split into the network and its parameter list with the same
-values). Each cell
-gives the worst value and where it lies. The table is printed by
-doc/results.py (`make results`) from those two runs. The wake bench's step
-limit was raised from 20 to 100 ps after the release run, which moved its
-figures by under 5 ps at tt, slow_cold and fast_hot. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner and
-the model's figures.
-
-The table below comes from the previous revision of the circuit and the
-first drawing of the core. The output network, the inter-stage coil and the
-core's drawing have changed since; the failure notes (doc/failures.rst, third
-revision) and doc/layout.rst give the figures of this revision with their
-runs, and the table is to be made again from a release run of it.
+schematic` on a clean clone at the same commit, every bench at the five
+corners with no mismatch; the stability and kick benches are not among its
+benches. Each cell gives the worst value and where it lies. The table is
+printed by doc/results.py (`make results`) from those two runs. The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every
+corner and the model's figures.
 
 | Row | Limit | Schematic, worst corner | Sign-off run, worst | View of the sign-off figure |
 |---|---|---|---|---|
-| main_typ | at least 7 dBm | 9.894 (tt) | 9.887 (tt) | extracted core |
-| main | at least 7 dBm | 7.599 (slow_hot) | 7.357 (slow_hot) | extracted core |
-| s21 | at least 12 dB | 14.56 (fast_cold) | 19.56 (tt sample 6) | extracted core |
-| s21_corners | at least 12 dB | 14.56 (fast_cold) | 18.3 (fast_cold) | extracted core |
-| pout | at least 7 dBm | 7.572 (slow_hot) | 9.82 (tt sample 12) | extracted core |
-| pout_corners | at least 7 dBm | 7.572 (slow_hot) | 7.463 (slow_hot) | extracted core |
-| vce_peak | at most 2.4 V | 2.211 (fast_hot) | 2.052 (tt sample 3) | extracted core |
-| vce_peak_corners | at most 2.4 V | 2.211 (fast_hot) | 2.271 (fast_cold) | extracted core |
-| s11 | at most -6 dB | -6.027 (fast_cold) | -7.415 (fast_cold) | extracted core |
-| rollett_k | at least 1.001 | 3.842 (fast_cold) | 7.462 (fast_hot) | extracted core |
-| delta | at most 0.999 | 0.9212 (fast_cold) | 0.9207 (fast_cold) | extracted core |
-| wake | at most 20 ns | 10.43 (slow_cold) | 12.6 (tt sample 12) | extracted core |
-| wake_corners | at most 20 ns | 10.43 (slow_cold) | 15.9 (slow_cold) | extracted core |
-| bias_loop | at most 20 % | 3.284 (fast_cold) | 7.499 (slow_cold) | extracted core |
-| standby | at most 10 uA | 2.769 (fast_hot) | 3.066 (fast_hot) | extracted core |
-| pdc | at most 90 mW | 67.37 (tt) | 70.01 (tt sample 4) | extracted core |
-| pdc_drive | at most 90 mW | 92.31 (tt) | 88.17 (tt sample 3) | extracted core |
-| pae_stretch | at least 12 % | not run | 11.44 (tt), missed; a stretch row gates nothing | extracted core |
-| s11_stretch | at most -10 dB | -10.37 (tt) | -17.41 (tt) | extracted core |
-| model_gain | at most 0.5 dB | - | 0.1584 (slow_hot) | model against extracted core |
-| model_envelope | at most 1 dB | - | 4.828 (slow_cold), missed; on signoff/pending | model against extracted core |
-| sequencer_bench | at most 0 | - | 0 (tt) | RTL in Icarus |
-| sequencer_reset | at most 0 | - | 0 (tt) | RTL in Icarus |
-| sequencer_route | at most 0 | - | 0 (tt) | routed layout (OpenROAD) |
-| sequencer_setup | at least 0 ns | - | 0.5203 (tt) | routed layout (OpenROAD) |
-| sequencer_hold | at least 0 ns | - | 0.1008 (tt) | routed layout (OpenROAD) |
-| wake_driver | at most 20 ns | 3.468 (slow_hot) | 4.094 (slow_hot) | extracted core |
-| wake_gap | at most 10 % | 2.143 (fast_cold) | 4.58 (slow_cold) | extracted core |
-| istack_output | at least 22.03 and at most 26.93 mA | 23.42 (fast_cold) to 25.85 (fast_hot) | 23.39 (fast_cold) to 25.8 (fast_hot) | extracted core |
-| s21_out_of_band | at most 0 dB | 1.589 (fast_cold) | -0.612 (fast_cold) | extracted core |
-| collector_harmonics | at most 30 ohm | 24.8 (fast_cold) | 22.17 (fast_hot) | extracted core |
-| cosim_pulse | at least 7 dBm | - | 11.08 (tt) | extracted core with the RTL in Icarus |
+| main_typ | at least 7 dBm | 9.374 (tt) | 9.503 (tt) | extracted core |
+| main | at least 7 dBm | 7.031 (slow_hot) | 7.064 (slow_hot) | extracted core |
+| s21 | at least 12 dB | 14.57 (fast_cold) | 19.8 (tt sample 5) | extracted core |
+| s21_corners | at least 12 dB | 14.57 (fast_cold) | 18.17 (slow_hot) | extracted core |
+| pout | at least 7 dBm | 7.028 (slow_hot) | 9.525 (tt sample 8) | extracted core |
+| pout_corners | at least 7 dBm | 7.028 (slow_hot) | 7.345 (slow_hot) | extracted core |
+| vce_peak | at most 2.4 V | 2.248 (fast_hot) | 1.875 (tt sample 12) | extracted core |
+| vce_peak_corners | at most 2.4 V | 2.248 (fast_hot) | 2.137 (fast_hot) | extracted core |
+| s11 | at most -6 dB | -7.18 (fast_cold) | -6.912 (slow_hot) | extracted core |
+| rollett_k | at least 1.001 | 4.054 (fast_cold) | 3.472 (fast_cold) | extracted core |
+| delta | at most 0.999 | 0.9111 (fast_cold) | 0.9111 (fast_cold) | extracted core |
+| wake | at most 20 ns | 10.66 (slow_cold) | 13.82 (tt sample 8) | extracted core |
+| wake_corners | at most 20 ns | 10.66 (slow_cold) | 17.21 (slow_cold) | extracted core |
+| bias_loop | at most 20 % | 2.971 (fast_hot) | 10.78 (slow_cold) | extracted core |
+| standby | at most 10 uA | 2.756 (fast_hot) | 3.076 (fast_hot) | extracted core |
+| pdc | at most 90 mW | 66.97 (tt) | 68.5 (tt sample 4) | extracted core |
+| pdc_drive | at most 90 mW | 90.04 (tt) | 86.43 (tt sample 2) | extracted core |
+| pae_stretch | at least 12 % | not run | not measured in CI; a stretch row gates nothing | extracted core |
+| s11_stretch | at most -10 dB | -10.31 (tt) | -14.98 (tt) | extracted core |
+| model_gain | at most 0.5 dB | not run | 0.08897 (slow_hot) | model against extracted core |
+| model_envelope | at most 1 dB | not run | 4.786 (slow_cold), missed; on signoff/pending | model against extracted core |
+| sequencer_bench | at most 0 | not run | 0 (tt) | RTL in Icarus |
+| sequencer_reset | at most 0 | not run | 0 (tt) | RTL in Icarus |
+| sequencer_route | at most 0 | not run | 0 (tt) | routed layout (OpenROAD) |
+| sequencer_setup | at least 0 ns | not run | 0.5203 (tt) | routed layout (OpenROAD) |
+| sequencer_hold | at least 0 ns | not run | 0.1008 (tt) | routed layout (OpenROAD) |
+| wake_driver | at most 20 ns | 3.507 (slow_hot) | 18.79 (slow_hot) | extracted core |
+| wake_gap | at most 10 % | 1.958 (slow_cold) | 8.858 (slow_hot) | extracted core |
+| istack_output | at least 22.03 and at most 26.93 mA | 23.04 (fast_cold) to 25.65 (fast_hot) | 23.01 (fast_cold) to 25.6 (fast_hot) | extracted core |
+| s21_out_of_band | at most 0 dB | 2.585 (fast_cold) | 0.2391 (fast_cold), missed; on signoff/pending | extracted core |
+| mu_300ghz | at least 1.001 | not run | 1.006 (fast_cold) | extracted core |
+| kick_ring | at most 0.1 mV | not run | 3.479e-05 (fast_hot) | extracted core |
+| collector_harmonics | at most 30 ohm | 24.75 (fast_cold) | 13.02 (fast_cold) | extracted core |
+| cosim_pulse | at least 7 dBm | not run | 10.71 (tt) | extracted core with the RTL in Icarus |
 
 The schematic column is the pre-layout view of the same cells without wiring,
-and its coils are the ones tuned to the extracted core, so it reads lower gain
-and a little more DC power under drive; the rows are signed off on the
-extracted core only. The model's gain meets its row at every corner; its wake
-envelope does not, and stands on signoff/pending with its best figure and
-three recorded attempts (doc/failures.rst).
+and its coils are the ones tuned to the extracted core, so it reads lower gain,
+a little more DC power under drive and S21 above the in-band S21 out of band
+at every corner; the rows are signed off on the extracted core only. The
+extracted core wakes more slowly: the output stack in 17.2 ns at slow_cold
+against 10.7 ns, and the driver in 18.8 ns at slow_hot against 3.5 ns. The
+model's gain meets its row at every corner; its wake envelope does not, and
+stands on signoff/pending with its best figure and three recorded attempts
+(doc/failures.rst).
+
+pae_stretch was not measured in that CI run: the pae bench's run at 0 dBm
+stopped because ngspice loaded no PSP model there, while its runs at 2 and
+4 dBm, started side by side in the same folder, went through. `make pae` at
+the same commit gives a peak PAE of 10.5% at tt (extracted core), under the
+12% stretch goal.
 
 The drawn core is an RF layout: via arrays at every layer change, separate
 return planes per stage (vb, vs) and emitter straps (ve), each its own port,
@@ -123,18 +124,20 @@ doc/layout.rst gives the path and loop tables. signoff's own resistance
 extraction cannot stand in on this core, which signoff/pending records.
 
 The drawn core has its own configuration, signoff/romvane_core.toml: zero DRC
-errors, an LVS match, the core's area (215,300 um2) and the inter-stage
-mismatch loss on the extracted nets at every corner (0.11 dB at tt, 1.81 dB at fast_cold, against a bound of 2 dB of its own).
+errors, an LVS match, the core's area (215,990 um2) and the inter-stage
+mismatch loss on the extracted nets at every corner (0.17 dB at tt and
+1.73 dB at fast_cold in the same CI run, against a bound of 2 dB of its own).
 
 Rows of the plan that are targets, not locked limits, and are missed:
 
-- S21 at tt is near 20 dB on the extracted core, above the planned 14 to
+- S21 at tt is 20.2 dB on the extracted core, above the planned 14 to
   17 dB, because the output must reach 7 dBm at slow_hot from 0 dBm
   (see doc/failures.rst).
-- The settled output at slow_hot is near 7.5 dBm, under the planned
-  8.3 dBm. The output network is about 72% efficient with Q 15 coils.
-- The output stack wakes to 10% within 16 ns at the slow corners, over the
-  planned 15 ns to 3%.
+- The settled output at slow_hot is 7.35 dBm, under the planned 8.3 dBm.
+  With Q 15 coils the output network loses 1.62 dB there (69% efficient,
+  zcol bench in the same CI run).
+- The output stack wakes to 10% in 16.6 to 17.2 ns at the slow corners,
+  over the planned 15 ns to 3%.
 
 The crossings of the corners (`make crossings`, on the extracted core) are in
 doc/corners.rst. doc/interstage.rst derives the inter-stage match and
