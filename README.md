@@ -154,7 +154,7 @@ because it takes its coils from the parameter list.
 | Fault | Slip | Caught by |
 |---|---|---|
 | reference_two_units | both mirror references drawn with two emitter units | istack_output |
-| interstage_cap_decade | the inter-stage cap_cmim sized for 0.2 pF, 11.7 um instead of 37 um | main_typ |
+| interstage_cap_decade | the inter-stage cap_cmim drawn a decade small, 3.7 um instead of 37 um | main_typ |
 | layout_via_missing | the Via2 array of one output CE unit's emitter left out of the layout script | lvs of romvane_core |
 | model_top_level_slip | the driver's shunt coil typed as 130 pH in the top netlist in place of its value from the parameter list (180 pH) | model_gain |
 | sequencer_lead_short | the sequencer's lead count compared one cycle early | sequencer_bench, 793 failures |
