@@ -92,7 +92,7 @@ def main(signoff_csv, schematic_folder, *configs):
             cells.append(" to ".join(f"{value:.4g} ({where})" for where, value in picks) if picks else "not run")
         run = rows.get(name, [])
         if name.endswith("_stretch") and not run:
-            cells[1] = "not measured in CI; a stretch row gates nothing"
+            cells[1] = "not measured in that run; a stretch row gates nothing"
         elif run and any(misses(worst(run, b)[1], bounds, fields) for b in bounds):
             cells[1] += ", missed; " + ("on signoff/pending" if name in pending else "a stretch row gates nothing" if name.endswith("_stretch") else "not on signoff/pending")
         print(f"| {name} | {limit.strip()} | {cells[0]} | {cells[1]} | {VIEWS.get(bench, 'extracted core')} |")

@@ -79,7 +79,7 @@ corner and the model's figures.
 | standby | at most 10 uA | 2.756 (fast_hot) | 3.076 (fast_hot) | extracted core |
 | pdc | at most 90 mW | 66.97 (tt) | 68.5 (tt sample 4) | extracted core |
 | pdc_drive | at most 90 mW | 90.04 (tt) | 86.43 (tt sample 2) | extracted core |
-| pae_stretch | at least 12 % | not run | not measured in CI; a stretch row gates nothing | extracted core |
+| pae_stretch | at least 12 % | not run | not measured in that run; a stretch row gates nothing | extracted core |
 | s11_stretch | at most -10 dB | -10.31 (tt) | -14.98 (tt) | extracted core |
 | model_gain | at most 0.5 dB | not run | 0.08897 (slow_hot) | model against extracted core |
 | model_envelope | at most 1 dB | not run | 4.786 (slow_cold), missed; on signoff/pending | model against extracted core |
