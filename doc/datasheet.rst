@@ -86,6 +86,9 @@ Operating conditions
    * - Reference generator rail (vgen)
      - 3.0 to 3.6 V
      - off the macro; IREF sits above VCC1 at slow_cold
+   * - IREF1, IREF2
+     - 0.58 and 0.65 mA, at most 1.3% low
+     - main at slow_hot holds by 0.06 dB
    * - Carrier
      - 24 GHz
      - the rows hold S11 from 23 to 25 GHz
@@ -105,6 +108,18 @@ Operating conditions
 The reference currents come from a generator on the chip's 3.3 V rail that
 the system switches with the same EN. With EN low nothing flows into IREF1 or
 IREF2, and the standby current counts VCC1, VCC2 and VDDL.
+
+The main row at slow_hot holds only with the reference currents close to
+their named values. One run of the pulse deck on the extracted core at
+slow_hot, at commit 7858631, scaled both generator currents down together in
+six steps, with a 0 V source in each pin's line to read what arrived. With the
+benches' generator as it stands, IREF1 arrived 0.48% and IREF2 0.74% low, and
+main read 7.063 dBm, 0.06 dB over its limit. Main then fell by about 0.08 dB
+for each percent: 7.027 dBm with IREF1 0.97% and IREF2 1.22% low, 6.989 dBm
+with 1.46% and 1.71% low, and 6.834 dBm with 3.42% and 3.64% low. Main
+crosses 7 dBm between 7.027 and 6.989 dBm, at about 1.3% and 1.6% low, hence
+the limit of 1.3% on both. A generator that delivers the currents a few
+percent low at 125 C fails the row.
 
 The five corners are tt (typical, 2.0 V, 1.2 V, 27 C), slow_cold and
 slow_hot (ss devices, worst-case passives and HBTs, 1.8 V, 1.08 V, -40 and

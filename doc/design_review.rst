@@ -504,3 +504,10 @@ work.
      - Not fixed; the datasheet states it.
      - no row
      - not done
+   * - R54
+     - medium
+     - Main at slow_hot holds by 0.06 dB and loses about 0.08 dB for each
+       percent that IREF1 and IREF2 lose. IREF had no tolerance.
+     - The operating conditions allow IREF1 and IREF2 at most 1.3% low.
+     - main, slow_hot
+     - now

@@ -41,8 +41,8 @@ RFIN --coil--> stage_driver --inter-stage conjugate match--> stage_output --coil
 | VCC2 | supply | 2.0 V (1.8 to 2.2) | output stack and its cascode bias |
 | VDDL | supply | 1.2 V (1.08 to 1.32) | enable logic |
 | EN | logic input | VDDL CMOS | high turns the amplifier on |
-| IREF1 | current input | 0.58 mA, sunk | driver mirror reference, pin at two Vbe |
-| IREF2 | current input | 0.65 mA, sunk | output mirror reference, pin at two Vbe |
+| IREF1 | current input | 0.58 mA, sunk | driver mirror reference, pin at two Vbe, at most 1.3% low for main at slow_hot |
+| IREF2 | current input | 0.65 mA, sunk | output mirror reference, pin at two Vbe, at most 1.3% low for main at slow_hot |
 | VSS | ground | | |
 
 ## Results
